@@ -23,10 +23,16 @@ loop: all
 clean:
 	rm -rf build
 
-# controller reset test in Icarus (signoff bench ctrl_tb)
-ctrl_tb: build/reset_tb.vvp
+# controller reset test in Icarus, and the attacks of the behavioural loop after settling
+# (signoff bench ctrl_tb)
+ctrl_tb: build/reset_tb.vvp build/loop_tb.vvp
 	vvp -n build/reset_tb.vvp
+	vvp -n build/loop_tb.vvp | grep '^attacks = '
 
 build/reset_tb.vvp: rtl/hatch_ctrl.sv tests/ctrl/reset_tb.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+build/loop_tb.vvp: rtl/hatch_ctrl.sv tests/ctrl/loop_tb.sv
+	mkdir -p build
+	iverilog -g2012 -Ploop_tb.SETTLE_PCT=60 -o $@ $^

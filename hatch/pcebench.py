@@ -1,68 +1,145 @@
 import argparse
+import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from hatch import levels
 from hatch.measure import MeasureError, held, mean, pce, read_wrdata, rising_edges, whole_periods
-from hatch.search import first_guess, secant_levels
+from hatch.search import fit_law, frequency_for_current, level_step, nearest_level
 
 ROOT = Path(__file__).resolve().parents[1]
-SEARCH_PERIODS = 25                # per search run
-SETTLE_PERIODS = 20                # measured run, before the span
-MEASURE_PERIODS = 20
-VIN_TOLERANCE = 5e-3               # one level moves VIN by about 3.5 mV
+SETTLE_PERIODS = 12                # measured run, from the start of switching
+MEASURE_PERIODS = 12
+VIN_TOLERANCE = 5e-3               # one level moves VIN by about 3 mV
 VSTORE_TOLERANCE = 3e-3
-WAKE_ALLOWANCE = 10e-6             # bias and oscillator start before the first period
 CIN = "w=816u l=816u"              # 1 nF
-BANK = "w=1155u l=1155u"           # 2 nF
+BANK = "w=2580u l=2580u"           # 10 nF: drifts under 3 mV over the run with the load 20 % off
+GUARD = 0.04                       # bench phases: guard between BA and BB, share of T
+WINDOW = 0.20                      # windowed levels' share of T
 
-# DECK
 
-DECK = """\
+# SIMULATION
+
+def run_deck(folder, name, text, waves, names):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {path} (exit {result.returncode}, log {log})")
+    stopped = [line for line in log.read_text(errors="replace").splitlines()
+               if "Timestep too small" in line or "simulation(s) aborted" in line]
+    if stopped:
+        raise MeasureError(f"{name}: the transient stopped early: {stopped[0].strip()} (log {log})")
+    return read_wrdata(folder / waves, names), cpu
+
+
+CONTROL = """\
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save {saves}
+tran {step} {stop}
+wrdata {waves} {saves}
+quit
+.endc
+.end
+"""
+
+
+# OSCILLATOR LAW
+
+OSC_DECK = """\
+* oscillator law at FC {code}
+.include {header}
+.include {netlist}
+Vin vin 0 {vdd}
+Vstore vstore 0 {vstore}
+Vpd pd_drive 0 pwl(0 {vstore} 0.1u {vstore} 0.11u 0)
+Xpd pd pd_drive vstore 0 sg13g2_buf_1
+Xbias vstore vin 0 pd ib 0 vctl hatch_bias
+Xosc vctl 0 pd ib {code_pins} clk vsn vsp hatch_osc
+{code_sources}
+* next stage: the clock generator's input and its wire
+Xload clk 0 cparasitic c=10f
+""" + CONTROL
+
+
+# POWER STAGE AGAINST FREQUENCY
+
+PWR_DECK = """\
+* power stage at {frequency_mhz:.4g} MHz, input and storage at their pair
+.include {header}
+.include {netlist}
+Vin vin_source 0 {vdd}
+Vin_meter vin_source vin 0
+Vstore vstore 0 {vstore}
+Vpd pd 0 0
+Vseg1 seg1 0 {seg1}
+Vseg0 seg0 0 {seg0}
+* bench phases at VIN level through a 1 kohm source, 1 ns edges
+Vba ba_source 0 pulse(0 {vdd} {a_on} 1n 1n {a_width} {period})
+Vbb bb_source 0 pulse(0 {vdd} {b_on} 1n 1n {a_width} {period})
+Vga ga_source 0 pulse({vdd} 0 {ga_on} 1n 1n {window} {period})
+Vgb gb_source 0 pulse({vdd} 0 {gb_on} 1n 1n {window} {period})
+Rba ba_source ba 1k
+Rbb bb_source bb 1k
+Rga ga_source ga_n 1k
+Rgb gb_source gb_n 1k
+Xpwr vin vstore 0 pd ba bb ga_n gb_n seg1 seg0 hatch_pwr
+""" + CONTROL
+
+
+# WHOLE TOP
+
+TOP_DECK = """\
 * {title}
 .include {header}
 .include {netlist}
 .include {root}/cells/hatch_core.sp
 .include {root}/cells/hatch.sp
 .model hatch_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{root}/build/hatch_ctrl.vvp"]
-
-* Whole-circuit runs: the kit's flip-flops and our regenerative cells stop with 'timestep too
-* small' at the default charge tolerance; chgtol=1e-16 keeps them going, at about 3x the time.
 .option chgtol=1e-16 klu
 
-* SOURCE AND INPUT CAPACITOR
+* SOURCE AND INPUT CAPACITOR AT THE PAIR
 Vsource voc 0 {voc}
 Rsource voc input {r_source}
-Xcin input 0 cap_cmim {cin} ic={vin_start}
+Xcin input 0 cap_cmim {cin} ic={vdd}
 Vin_meter input vin 0
 
-* STORAGE BANK AND LOAD
+* STORAGE BANK AT ITS PAIR, AND LOAD
 Vout_meter vstore_pin store 0
 Xbank store 0 cap_cmim {bank} ic={vstore}
 Rload store 0 {r_load}
 {dut}
 * PINS
-* The operating point is taken in power-down, where it converges; the macro wakes at 0.2 us.
-Vpd_drive pd_drive 0 pwl(0 {vstore} 0.2u {vstore} 0.21u 0)
+* The operating point is taken in power-down; the controller's model gets its reset edge from
+* a 2 ns dip, and the macro wakes at 0.2 us.
+Vpd_drive pd_drive 0 pwl(0 {vstore} 1n {vstore} 1.2n 0 3n 0 3.2n {vstore} 0.2u {vstore} 0.21u 0)
 Xpd_buffer pd pd_drive store 0 sg13g2_buf_1
 Vforce force 0 {vstore}
 {lvl_sources}
-.ic v(input)={vin_start} v(store)={vstore}
+.ic v(input)={vdd} v(store)={vstore}
+""" + CONTROL
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save v(vin) i(vin_meter) v(store) i(vout_meter) v({phase}) {extra_save}
-tran {step} {stop}
-wrdata {waves} v(vin) i(vin_meter) v(store) i(vout_meter) v({phase}) {extra_save}
-quit
-.endc
-.end
-"""
+
+def code_sources(prefix, value, width, vstore):
+    """Static code pins through a 1 kohm source, most significant first."""
+    pins = [f"{prefix}{bit}" for bit in reversed(range(width))]
+    lines = []
+    for bit in range(width):
+        high = (value >> bit) & 1
+        lines.append(f"V{prefix}{bit} {prefix}{bit}_source 0 {vstore if high else 0}")
+        lines.append(f"R{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k")
+    return " ".join(pins), "\n".join(lines)
 
 
 class Bench:
@@ -73,118 +150,168 @@ class Bench:
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.power = power
-        self.band = band
+        self.band = {"windowed": levels.WINDOWED, "continuous": levels.CONTINUOUS,
+                     "all": range(0, levels.TOP + 1)}[band]
         self.control = control
         self.r_source = self.vdd ** 2 / power
         self.current = self.vdd / self.r_source
-        self.r_load = self.vstore / (0.75 * power / self.vstore)
-        self.frequency_scale = 1.0
-        self.runs = 0
+        self.cpu = 0.0
+        self.periods = 0
 
-    def simulate(self, level, periods, r_load, vin_start):
-        self.runs += 1
-        name = f"run{self.runs}_level{level}"
-        waves = self.folder / f"{name}.txt"
-        bits = [(level >> bit) & 1 for bit in range(6)]
-        lvl_sources = "\n".join(f"Vlvl{bit} lvl{bit} 0 {self.vstore if value else 0}"
-                                for bit, value in enumerate(bits))
-        lvl_pins = " ".join(f"lvl{bit}" for bit in reversed(range(6)))
+    def simulate(self, name, text, waves, names):
+        data, cpu = run_deck(self.folder, name, text, waves, names)
+        self.cpu += cpu
+        return data
+
+    # PREDICTION FROM BLOCKS
+
+    def oscillator_law(self, codes):
+        frequencies = []
+        for code in codes:
+            pins, sources = code_sources("fc", code, 6, self.vstore)
+            guess = levels.F_LAW[0] * levels.F_LAW[1] ** code
+            stop = 15e-6 + 8 / guess
+            text = OSC_DECK.format(code=code, header=self.header, netlist=self.netlist,
+                                   vdd=self.vdd, vstore=self.vstore, code_pins=pins,
+                                   code_sources=sources, saves="v(clk)", waves=f"osc{code}.txt",
+                                   step=f"{1 / guess / 200:.4g}", stop=f"{stop:.4g}")
+            data = self.simulate(f"osc{code}", text, f"osc{code}.txt", ["v(clk)"])
+            edges = rising_edges(data["time"], data["v(clk)"], self.vdd / 2)
+            if len(edges) < 4:
+                raise MeasureError(f"oscillator at FC {code}: {len(edges)} edges, 4 needed")
+            frequencies.append((len(edges[-4:]) - 1) / (edges[-1] - edges[-4]))
+            print(f"block oscillator FC {code}: {frequencies[-1] / 1e6:.4g} MHz", file=sys.stderr)
+        return fit_law(codes, frequencies)
+
+    def stage_current(self, frequency, windowed):
+        period = 1 / frequency
+        half = period / 2
+        guard = GUARD * period
+        width = half - guard
+        window = WINDOW * period if windowed else width - 2 * guard
+        seg1, seg0 = (0, self.vstore) if windowed else (self.vstore, self.vstore)
+        text = PWR_DECK.format(frequency_mhz=frequency / 1e6, header=self.header,
+                               netlist=self.netlist, vdd=self.vdd, vstore=self.vstore,
+                               seg1=seg1, seg0=seg0, period=period, a_on=guard, b_on=half + guard,
+                               a_width=width, ga_on=2 * guard, gb_on=half + 2 * guard,
+                               window=window, saves="v(ba) i(vin_meter)",
+                               waves=f"stage{frequency / 1e6:.4g}.txt",
+                               step=f"{period / 200:.4g}", stop=f"{24 * period:.4g}")
+        data = self.simulate(f"stage{frequency / 1e6:.4g}", text, f"stage{frequency / 1e6:.4g}.txt",
+                             ["v(ba)", "i(vin_meter)"])
+        edges = rising_edges(data["time"], data["v(ba)"], self.vdd / 2)
+        first, last = whole_periods(edges, 10 * period, 12, data["time"][-1])
+        drawn = mean(data["time"], data["i(vin_meter)"], first, last)
+        print(f"block stage at {frequency / 1e6:.4g} MHz: {drawn * 1e6:.4g} uA", file=sys.stderr)
+        return drawn
+
+    def predict(self):
+        windowed = max(self.band) < levels.CONTINUOUS.start
+        eta = 0.9 if windowed else 1.0
+        charge = levels.C_FLY * (2 * self.vdd - self.vstore)
+        wanted = self.current / (2 * eta * charge)
+        guess_code = math.log(wanted / levels.F_LAW[0]) / math.log(levels.F_LAW[1])
+        codes = sorted({max(0, min(63, int(round(guess_code)) + offset)) for offset in (-6, 0, 6)})
+        law = self.oscillator_law(codes)
+        points = [(f, self.stage_current(f, windowed)) for f in (wanted / 1.3, wanted * 1.3)]
+        frequency = frequency_for_current(points, self.current)
+        fc_frequency = lambda level: law[0] * law[1] ** levels.codes(level)[0]
+        level = nearest_level(self.band, fc_frequency, frequency)
+        print(f"predicted level {level}: {frequency / 1e6:.4g} MHz wanted, law {law[0] / 1e6:.4g} MHz "
+              f"x {law[1]:.4g}^FC", file=sys.stderr)
+        return level, fc_frequency, windowed
+
+    # MEASURED RUN OF THE TOP
+
+    def measure(self, level, frequency, r_load):
+        pins = " ".join(f"lvl{bit}" for bit in reversed(range(6)))
+        lvl_sources = "\n".join(f"Vlvl{bit} lvl{bit} 0 {self.vstore if (level >> bit) & 1 else 0}"
+                                for bit in range(6))
         if self.control:
-            dut = (f"Vctl_meter store vctl 0\n"
-                   f"Xdut vin vstore_pin vctl 0 pd force {lvl_pins} hatch_split\n")
-            extra = "i(vctl_meter)"
+            dut = ("Vctl_meter vctl_head vctl 0\n"
+                   "Vstc_meter store vstc 0\n"
+                   f"Xdut vin vstore_pin vstc vctl_head vctl 0 pd force {pins} hatch_split\n")
+            extra = ["i(vctl_meter)", "i(vstc_meter)", "v(vctl)"]
             phase = "xdut.xcore.ba"
         else:
-            dut = f"Xdut vin vstore_pin 0 pd force {lvl_pins} hatch\n"
-            extra = ""
+            dut = f"Xdut vin vstore_pin 0 pd force {pins} hatch\n"
+            extra = []
             phase = "xdut.xtop.xcore.ba"
-        frequency = levels.frequency(level) * self.frequency_scale
-        stop = WAKE_ALLOWANCE + 1.3 * (periods + 2) / frequency
-        deck = DECK.format(title=f"{name} at {self.power * 1e6:g} uW", header=self.header,
-                           netlist=self.netlist, root=ROOT, voc=2 * self.vdd,
-                           r_source=self.r_source, cin=CIN, bank=BANK, r_load=r_load, dut=dut,
-                           vstore=self.vstore, lvl_sources=lvl_sources, vin_start=vin_start,
-                           step=f"{1 / frequency / 50:.4g}", stop=f"{stop:.4g}",
-                           waves=waves, extra_save=extra, phase=phase)
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        log = self.folder / f"{name}.log"
-        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=self.folder)
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on {path} (exit {result.returncode}, log {log})")
-        aborted = [line for line in log.read_text(errors="replace").splitlines()
-                   if "Timestep too small" in line or "simulation(s) aborted" in line]
-        if aborted:
-            raise MeasureError(f"{name}: the transient stopped early: {aborted[0].strip()} (log {log})")
-        names = ["v(vin)", "i(vin_meter)", "v(store)", "i(vout_meter)", f"v({phase})"]
-        if self.control:
-            names.append("i(vctl_meter)")
-        data = read_wrdata(waves, names)
-        edges = rising_edges(data["time"], data[f"v({phase})"], self.vstore / 2)
+        names = ["v(vin)", "i(vin_meter)", "v(store)", "i(vout_meter)", f"v({phase})"] + extra
+        # bias start and first edge, then the settling and measured periods
+        stop = 0.2e-6 + 12e-6 + 1.15 * (SETTLE_PERIODS + MEASURE_PERIODS + 2) / frequency
+        name = f"top_level{level}"
+        text = TOP_DECK.format(title=f"level {level} at {self.power * 1e6:g} uW", header=self.header,
+                               netlist=self.netlist, root=ROOT, voc=2 * self.vdd,
+                               r_source=self.r_source, cin=CIN, bank=BANK, r_load=r_load, dut=dut,
+                               vdd=self.vdd, vstore=self.vstore, lvl_sources=lvl_sources,
+                               saves=" ".join(names), waves=f"{name}.txt",
+                               step=f"{1 / frequency / 50:.4g}", stop=f"{stop:.4g}")
+        cpu_before = self.cpu
+        data = self.simulate(name, text, f"{name}.txt", names)
+        time = data["time"]
+        edges = rising_edges(time, data[f"v({phase})"], self.vdd / 2)
         if len(edges) < 3:
-            raise MeasureError(f"{name}: the power stage never switched")
-        period = (edges[-1] - edges[0]) / (len(edges) - 1)
-        self.frequency_scale *= (1 / period) / frequency
-        return data, edges
-
-    def deviation(self, level):
-        data, edges = self.simulate(level, SEARCH_PERIODS, self.r_load, self.vdd)
-        first, last = whole_periods(edges, edges[-6] - 1e-12, 5, data["time"][-1])
-        vin = mean(data["time"], data["v(vin)"], first, last)
-        print(f"search level {level}: VIN {vin * 1e3:.1f} mV", file=sys.stderr)
-        self.last_output = mean(data["time"], data["v(store)"] * data["i(vout_meter)"], first, last)
-        return vin - self.vdd
+            raise MeasureError(f"level {level}: the power stage never switched")
+        first, last = whole_periods(edges, edges[SETTLE_PERIODS] - 1e-12, MEASURE_PERIODS, time[-1])
+        self.periods += len(edges)
+        result = {"level": level, "cpu_s_per_period": (self.cpu - cpu_before) / len(edges)}
+        result["vin"] = mean(time, data["v(vin)"], first, last)
+        result["vstore"] = mean(time, data["v(store)"], first, last)
+        result["f"] = MEASURE_PERIODS / (last - first)
+        result["current"] = mean(time, data["i(vin_meter)"], first, last)
+        result["output"] = mean(time, data["v(store)"] * data["i(vout_meter)"], first, last)
+        result["drift"] = (float(np.interp(last, time, data["v(store)"]))
+                           - float(np.interp(first, time, data["v(store)"])))
+        result["eta"] = result["current"] / (2 * levels.C_FLY * (2 * result["vin"] - result["vstore"])
+                                             * result["f"])
+        if self.control:
+            result["control"] = (mean(time, data["v(vctl)"] * data["i(vctl_meter)"], first, last)
+                                 + mean(time, data["v(store)"] * data["i(vstc_meter)"], first, last))
+        else:
+            result["pce"] = pce(time, data["v(vin)"], data["i(vin_meter)"], data["v(store)"],
+                                data["i(vout_meter)"], first, last)["pce"]
+        print(f"run at level {level}: VIN {result['vin'] * 1e3:.2f} mV, VSTORE "
+              f"{result['vstore'] * 1e3:.2f} mV, {result['f'] / 1e6:.4g} MHz, "
+              f"{result['cpu_s_per_period']:.3g} s a period", file=sys.stderr)
+        return result
 
     def run(self):
-        band = {"windowed": levels.WINDOWED, "continuous": levels.CONTINUOUS,
-                "all": range(0, levels.TOP + 1)}[self.band]
-        eta = 1.0 if self.band == "continuous" else 0.9
-        charge = levels.C_FLY * (2 * self.vdd - self.vstore)
-        guess = first_guess(self.current, charge, eta, levels.frequency, band)
-        outputs = {}
-
-        def deviation(level):
-            value = self.deviation(level)
-            outputs[level] = self.last_output
-            return value
-
-        seen, level = secant_levels(deviation, guess, band)
-
-        # load resized to what the held level delivers, storage precharged again
-        output_power = outputs[level]
-        if not output_power > 0:
-            raise MeasureError(f"level {level} delivers no power to storage")
-        r_load = self.vstore ** 2 / output_power
-        data, edges = self.simulate(level, SETTLE_PERIODS + MEASURE_PERIODS + 1, r_load, self.vdd)
-        time = data["time"]
-        first, last = whole_periods(edges, edges[SETTLE_PERIODS] - 1e-12, MEASURE_PERIODS, time[-1])
-        vin = mean(time, data["v(vin)"], first, last)
-        vstore = mean(time, data["v(store)"], first, last)
-        frequency = MEASURE_PERIODS / (last - first)
-        drift = (float(data["v(store)"][time <= last][-1]) - float(data["v(store)"][time >= first][0]))
-        current_in = mean(time, data["i(vin_meter)"], first, last)
-        eta = current_in / (2 * levels.C_FLY * (2 * vin - vstore) * frequency)
-        report = {"level": level, "f_mhz": frequency / 1e6, "eta": eta, "vin_mv": vin * 1e3,
-                  "vstore_mv": vstore * 1e3, "p_avail_uw": (2 * self.vdd) ** 2 / (4 * self.r_source) * 1e6,
-                  "drift_mv": drift * 1e3, "r_load_kohm": r_load / 1e3}
+        level, frequency_of_level, windowed = self.predict()
+        # load for the output the first-order efficiency gives, VSTORE / (2 VIN) less 15 points
+        r_load = self.vstore ** 2 / ((self.vstore / (2 * self.vdd) - 0.15) * self.power)
+        result = self.measure(level, frequency_of_level(level), r_load)
+        if abs(result["vin"] - self.vdd) > VIN_TOLERANCE:
+            # one correction: the input moves by 7 % of the current over the stage's conductance
+            conductance = 4 * result["eta"] * levels.C_FLY * result["f"] + 1 / self.r_source
+            step = level_step(result["vin"] - self.vdd, 0.07 * result["current"] / conductance)
+            step = step if step != 0 else (1 if result["vin"] > self.vdd else -1)
+            corrected = max(min(self.band), min(max(self.band), level + step))
+            r_load = self.vstore ** 2 / max(result["output"], 1e-9)
+            if corrected != level:
+                second = self.measure(corrected, frequency_of_level(corrected), r_load)
+                if abs(second["vin"] - self.vdd) < abs(result["vin"] - self.vdd):
+                    result = second
+        report = {"level": result["level"], "f_mhz": result["f"] / 1e6, "eta": result["eta"],
+                  "vin_mv": result["vin"] * 1e3, "vstore_mv": result["vstore"] * 1e3,
+                  "p_avail_uw": (2 * self.vdd) ** 2 / (4 * self.r_source) * 1e6,
+                  "drift_mv": result["drift"] * 1e3, "cpu_s_per_period": result["cpu_s_per_period"],
+                  "cpu_s": self.cpu}
         for key, value in report.items():
             print(f"{key} = {value:.6g}")
-        held("VIN", vin, self.vdd, VIN_TOLERANCE)
-        held("VSTORE", vstore, self.vstore, VSTORE_TOLERANCE)
+        held("VIN", result["vin"], self.vdd, VIN_TOLERANCE)
+        held("VSTORE", result["vstore"], self.vstore, VSTORE_TOLERANCE)
         if self.control:
-            power = mean(time, data["v(store)"] * data["i(vctl_meter)"], first, last)
-            print(f"p_nw = {power * 1e9:.6g}")
+            print(f"p_nw = {result['control'] * 1e9:.6g}")
         else:
-            result = pce(time, data["v(vin)"], data["i(vin_meter)"], data["v(store)"],
-                         data["i(vout_meter)"], first, last)
             print(f"pce_pct = {result['pce'] * 100:.6g}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Level search and measured run of the HATCH top")
+    parser = argparse.ArgumentParser(description="Predicted level and measured run of the HATCH top")
     parser.add_argument("--power", type=float, required=True, help="available power, W")
     parser.add_argument("--band", choices=["windowed", "continuous", "all"], default="all")
-    parser.add_argument("--control", action="store_true", help="print the power into VCTL")
+    parser.add_argument("--control", action="store_true", help="print the control blocks' power")
     arguments = parser.parse_args()
     try:
         Bench(arguments.power, arguments.band, arguments.control).run()

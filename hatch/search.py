@@ -1,44 +1,54 @@
 import math
 
-
-def first_guess(current, charge, eta, frequency_of_level, levels):
-    """The level whose frequency gives current = 2 eta Q f."""
-    wanted = current / (2 * eta * charge)
-    return min(levels, key=lambda level: abs(math.log(frequency_of_level(level) / wanted)))
+from hatch.measure import MeasureError
 
 
-def secant_levels(deviation, guess, levels, steps=3, probe=2):
-    """Search the level where the input deviation crosses zero.
+def fit_law(codes, frequencies):
+    """f = f0 * step ** code, fitted in log by least squares over the measured codes."""
+    points = list(zip(codes, frequencies))
+    if len({code for code, _ in points}) < 2:
+        raise MeasureError("the frequency law needs at least two distinct codes")
+    for code, frequency in points:
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise MeasureError(f"code {code}: frequency {frequency!r} is not a positive number")
+    n = len(points)
+    mean_code = sum(code for code, _ in points) / n
+    mean_log = sum(math.log(frequency) for _, frequency in points) / n
+    slope = (sum((code - mean_code) * (math.log(frequency) - mean_log) for code, frequency in points)
+             / sum((code - mean_code) ** 2 for code, _ in points))
+    if slope <= 0:
+        raise MeasureError("the measured frequency does not rise with the code")
+    return math.exp(mean_log - slope * mean_code), math.exp(slope)
 
-    deviation(level) is the settled input less its pair; it falls as the level rises.
-    Returns the evaluated levels and deviations, best last.
+
+def frequency_for_current(points, current):
+    """Frequency at which the stage draws current, from (frequency, current) points.
+
+    The current is interpolated, or extrapolated, as a power of the frequency between the two
+    points that bracket it, or the two nearest to it.
     """
-    low, high = min(levels), max(levels)
-    clamp = lambda level: max(low, min(high, int(round(level))))
-    seen = {}
+    points = sorted(points)
+    if len(points) < 2:
+        raise MeasureError("the stage's current needs at least two frequencies")
+    for frequency, drawn in points:
+        if not (frequency > 0 and drawn > 0 and math.isfinite(drawn)):
+            raise MeasureError(f"at {frequency:.4g} Hz the stage drew {drawn!r} A, not a positive current")
+    if any(b[1] <= a[1] for a, b in zip(points, points[1:])):
+        raise MeasureError("the stage's input current does not rise with the frequency")
+    pairs = list(zip(points, points[1:]))
+    low, high = next(((a, b) for a, b in pairs if a[1] <= current <= b[1]),
+                     pairs[0] if current < points[0][1] else pairs[-1])
+    exponent = math.log(high[1] / low[1]) / math.log(high[0] / low[0])
+    return low[0] * (current / low[1]) ** (1 / exponent)
 
-    def evaluate(level):
-        if level not in seen:
-            seen[level] = deviation(level)
-        return seen[level]
 
-    a = clamp(guess)
-    da = evaluate(a)
-    b = clamp(a + probe if da > 0 else a - probe)
-    if b == a:
-        b = clamp(a - probe if da > 0 else a + probe)
-    db = evaluate(b)
-    for _ in range(steps):
-        if db == da:
-            break
-        c = clamp(b - db * (b - a) / (db - da))
-        if c in seen:
-            # step to the untried neighbour across the crossing
-            neighbours = [level for level in (c - 1, c + 1) if low <= level <= high and level not in seen]
-            crossing = [level for level in neighbours if (seen[c] > 0) == (level > c)]
-            if not crossing:
-                break
-            c = crossing[0]
-        a, da, b, db = b, db, c, evaluate(c)
-    best = min(seen, key=lambda level: (abs(seen[level]), level))
-    return seen, best
+def nearest_level(levels, frequency_of_level, frequency):
+    """The level whose frequency is nearest, in ratio, to the one wanted."""
+    return min(levels, key=lambda level: (abs(math.log(frequency_of_level(level) / frequency)), level))
+
+
+def level_step(deviation, volts_per_level):
+    """Levels to move so that the input returns to its pair: up when it sits above."""
+    if not (volts_per_level > 0):
+        raise MeasureError(f"input step per level {volts_per_level!r} V is not positive")
+    return int(round(deviation / volts_per_level))

@@ -16,7 +16,7 @@ def first_crossing(time, signal, level, after):
     return float(edges[0]) if len(edges) else None
 
 
-def figures(data, vstore):
+def figures(data, vdd, vstore):
     time = data["time"]
     release = rising_edges(time, -data["v(pd)"], -vstore / 2)
     if len(release) == 0:
@@ -26,8 +26,8 @@ def figures(data, vstore):
     # bias: its mirror gate passes the replica's gate at 90 % of the designed current
     bias = first_crossing(time, data[f"v({PROBE}.xbias.n1)"] - data["v(replica)"], 0.0, release)
 
-    # packet: charge into storage while an output window is open
-    window = (data[f"v({PROBE}.ga_n)"] < vstore / 2) | (data[f"v({PROBE}.gb_n)"] < vstore / 2)
+    # packet: charge into storage while an output window is open (GA_N, GB_N at VCTL level)
+    window = (data[f"v({PROBE}.ga_n)"] < vdd / 2) | (data[f"v({PROBE}.gb_n)"] < vdd / 2)
     current = np.where(window & (time > release), data["i(vout_meter)"], 0.0)
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
     packet = first_crossing(time, charge, PACKET, release)
@@ -44,11 +44,12 @@ def figures(data, vstore):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     vstore = float(os.environ["SIGNOFF_VSTORE"])
     names = ["v(pd)", f"v({PROBE}.xbias.n1)", "v(replica)", "i(vout_meter)",
              f"v({PROBE}.ga_n)", f"v({PROBE}.gb_n)"]
     try:
-        result = figures(read_wrdata(folder / "wake.txt", names), vstore)
+        result = figures(read_wrdata(folder / "wake.txt", names), vdd, vstore)
     except MeasureError as error:
         print(f"refused: {error}", file=sys.stderr)
         return 1

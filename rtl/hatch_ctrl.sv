@@ -3,8 +3,7 @@
 
 module hatch_ctrl #(
     parameter int TOP = 59,          // highest level: continuous, full switch, FC 63
-    parameter int ATTACK = 10,       // CMP = 1 decisions in a row that jump to TOP
-    parameter int REPEATS = 4        // CMP = 0 decisions in a row before a double step
+    parameter int ATTACK = 12        // CMP = 1 decisions in a row, while tracking, that jump to TOP
 ) (
     input  logic       sck,
     input  logic       pd,
@@ -13,16 +12,22 @@ module hatch_ctrl #(
     input  logic [5:0] lvl,
     output logic [5:0] fc,
     output logic [1:0] wc,
-    output logic [1:0] seg
+    output logic [1:0] seg,
+    output logic       acq
 );
 
-    // A descent that overshoots the held level by double steps, seen through a decision
-    // latency of up to LATENCY_MAX extra SCK periods, climbs back with up to
-    // DESCENT_MAX * (LATENCY_MAX + 1) + LATENCY_MAX ones in a row. ATTACK must exceed that,
-    // or the settled loop jumps to TOP over and over with a constant source.
-    localparam int DESCENT_MAX = 2;
+    // After release and after an attack the level waits at TOP until VIN first falls below its
+    // pair (CMP = 0), at most WAIT_MAX decisions, because VIN starts at the open-circuit voltage and
+    // any halving step taken before it has come down ends near the top. Halving then ends within a
+    // few levels of the held one, and tracking climbs back with at most ACQUIRE_ERROR +
+    // LATENCY_MAX ones in a row. ATTACK must exceed that, or a settled loop jumps to TOP with a
+    // constant source.
+    localparam int WAIT_MAX = 8;
     localparam int LATENCY_MAX = 2;
-    initial assert (ATTACK > DESCENT_MAX * (LATENCY_MAX + 1) + LATENCY_MAX);
+    localparam int ACQUIRE_ERROR = 8;
+    localparam logic [5:0] FIRST_STEP = 6'd32;
+    initial assert (ATTACK > ACQUIRE_ERROR + LATENCY_MAX);
+    initial assert (ATTACK <= 16 && WAIT_MAX < 16 && TOP < 64);
 
     // RESET RELEASE
     logic [1:0] release_sync;
@@ -34,39 +39,53 @@ module hatch_ctrl #(
 
     // LEVEL COUNTER
     logic [5:0] level;
-    logic [3:0] ones;                // CMP = 1 run length
-    logic [2:0] zeros;               // CMP = 0 run length, saturating at REPEATS
+    logic [5:0] step;                // halving step; 0 once tracking
+    logic [3:0] ones;                // CMP = 1 run length: waiting at TOP, or tracking
+
+    wire [6:0] raised  = {1'b0, level} + {1'b0, (step != 6'd0) ? step : 6'd1};
+    wire [6:0] lowered = {1'b0, level} - {1'b0, (step != 6'd0) ? step : 6'd1};
+    wire [5:0] up      = (raised > 7'(TOP)) ? 6'(TOP) : raised[5:0];
+    wire [5:0] down    = lowered[6] ? 6'd0 : lowered[5:0];
 
     always_ff @(posedge sck or posedge pd) begin
         if (pd) begin
             level <= 6'(TOP);
+            step  <= FIRST_STEP;
             ones  <= '0;
-            zeros <= '0;
         end else if (!running) begin
             level <= 6'(TOP);
+            step  <= FIRST_STEP;
             ones  <= '0;
-            zeros <= '0;
+        end else if (step == FIRST_STEP && cmp && ones != 4'(WAIT_MAX - 1)) begin
+            // waiting for VIN to come down from the open-circuit voltage
+            ones <= ones + 4'd1;
+        end else if (step == FIRST_STEP && cmp) begin
+            // VIN stays above its pair at TOP: nothing to acquire
+            step <= 6'd0;
+            ones <= '0;
+        end else if (step != 6'd0) begin
+            // halving; the attack counter is masked
+            level <= cmp ? up : down;
+            step  <= step >> 1;
+            ones  <= '0;
         end else if (cmp) begin
-            zeros <= '0;
-            if (ones == 4'(ATTACK - 1)) begin
+            if (level == 6'(TOP)) begin
+                ones  <= '0;         // saturated: nothing to attack
+            end else if (ones == 4'(ATTACK - 1)) begin
                 level <= 6'(TOP);
+                step  <= FIRST_STEP;
                 ones  <= '0;
             end else begin
-                ones <= ones + 4'd1;
-                if (level < 6'(TOP)) level <= level + 6'd1;
+                level <= up;
+                ones  <= ones + 4'd1;
             end
         end else begin
-            ones <= '0;
-            if (zeros < 3'(REPEATS)) zeros <= zeros + 3'd1;
-            if (zeros >= 3'(REPEATS) && level >= 6'(DESCENT_MAX)) begin
-                level <= level - 6'(DESCENT_MAX);
-            end else if (level > 6'd0) begin
-                level <= level - 6'd1;
-            end else begin
-                zeros <= '0;         // step size starts again at the bottom rail
-            end
+            level <= down;
+            ones  <= '0;
         end
     end
+
+    assign acq = (step != 6'd0) && !force_level;
 
     // LEVEL TABLE
     // Levels 0 to 39 are windowed (20 % of T) on the small output segment, FC = level + 4;

@@ -7,10 +7,10 @@ import pytest
 ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
 
 
-def run_bench(tmp_path, latency):
+def run_bench(tmp_path, settle_pct):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is required"
-    binary = tmp_path / f"loop{latency}.vvp"
-    subprocess.run(["iverilog", "-g2012", f"-Ploop_tb.LATENCY={latency}", "-o", str(binary),
+    binary = tmp_path / f"loop{settle_pct}.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-Ploop_tb.SETTLE_PCT={settle_pct}", "-o", str(binary),
                     str(ROOT / "rtl/hatch_ctrl.sv"), str(ROOT / "tests/ctrl/loop_tb.sv")],
                    check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
@@ -20,9 +20,9 @@ def run_bench(tmp_path, latency):
     return int(found.group(1)), output
 
 
-@pytest.mark.parametrize("latency", [0, 1, 2])
-def test_loop_settles_without_repeated_attack(tmp_path, latency):
-    failures, output = run_bench(tmp_path, latency)
+@pytest.mark.parametrize("settle_pct", [100, 60, 40])
+def test_loop_settles_without_repeated_attack(tmp_path, settle_pct):
+    failures, output = run_bench(tmp_path, settle_pct)
     assert failures == 0, output
 
 

@@ -9,8 +9,9 @@ I_IN = 16.7e-6                      # 10 uW at the pair
 I_OUT = 0.7 * 16.7e-6 * 0.6 / 1.1    # 70 % at the pair
 
 
-def record(codes, vin_of_period, release=10e-6, points=80):
-    """Square SCK after release, one code and one input level per sense period."""
+def record(codes, vin_of_period, release=10e-6, points=80, acquiring=3):
+    """Square SCK after release, one code and one input level per sense period; the controller
+    acquires over the first sense periods."""
     periods = len(codes)
     time = np.linspace(0, release + (periods + 0.5) * SENSE, int((periods + 2) * points))
     after = time - release
@@ -20,6 +21,7 @@ def record(codes, vin_of_period, release=10e-6, points=80):
             "v(pd)": np.where(time < release, VSTORE, 0.0), f"v({PROBE}.sck)": sck,
             "i(vin_meter)": np.full_like(time, I_IN), "v(vstore)": np.full_like(time, VSTORE),
             "i(vout_meter)": np.full_like(time, I_OUT)}
+    data[f"v({PROBE}.acq)"] = np.where(index < acquiring, VSTORE, 0.0)
     code = np.array(codes)[index]
     for bit in range(6):
         data[f"v({PROBE}.fc{bit})"] = np.where((code >> bit) & 1, VSTORE, 0.0)
@@ -48,15 +50,22 @@ def test_repeated_attack_is_counted():
     assert figures(data, VDD, VSTORE)["attacks"] == 4
 
 
-def test_short_record_refused():
-    data = record([63] * 5 + [40] * 10, lambda i: VDD + (0.2 if i < 5 else 0.0))
+def test_record_ending_in_acquisition_refused():
+    data = record([63] * 5 + [40] * 10, lambda i: VDD, acquiring=13)
     with pytest.raises(MeasureError, match="too short"):
         figures(data, VDD, VSTORE)
 
 
-def test_input_never_in_band_refused():
-    data = record([63] * 30, lambda i: VDD + 0.05)
-    with pytest.raises(MeasureError, match="never came within"):
+def test_input_never_in_band_reports_its_deviation():
+    result = figures(record([63] * 30, lambda i: VDD - 0.05), VDD, VSTORE)
+    assert result["vin_dev_mv"] == pytest.approx(50, abs=0.5)
+    assert result["settle_us"] != result["settle_us"]
+
+
+def test_no_sense_period_refused():
+    data = record([63] * 30, lambda i: VDD)
+    data[f"v({PROBE}.sck)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError, match="sense periods"):
         figures(data, VDD, VSTORE)
 
 

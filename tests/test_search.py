@@ -1,42 +1,57 @@
+import math
+
 import pytest
 
-from hatch.search import first_guess, secant_levels
-
-LEVELS = range(0, 60)
-
-
-def plant(equilibrium, step=3.5e-3):
-    calls = []
-
-    def deviation(level):
-        calls.append(level)
-        return (equilibrium - level) * step
-    return deviation, calls
+from hatch.measure import MeasureError
+from hatch.search import fit_law, frequency_for_current, level_step, nearest_level
 
 
-@pytest.mark.parametrize("equilibrium, guess", [(27.3, 22), (27.3, 33), (0.2, 5), (58.6, 50)])
-def test_secant_finds_nearest_level(equilibrium, guess):
-    deviation, calls = plant(equilibrium)
-    seen, best = secant_levels(deviation, guess, LEVELS)
-    assert best == round(equilibrium)
-    assert len(calls) <= 5
+def test_law_from_three_codes():
+    f0, step = fit_law([0, 32, 63], [0.2e6 * 1.07 ** code for code in (0, 32, 63)])
+    assert f0 == pytest.approx(0.2e6, rel=1e-6)
+    assert step == pytest.approx(1.07, rel=1e-6)
 
 
-def test_secant_on_a_curved_plant():
-    deviation = lambda level: 0.05 * (1.07 ** (20 - level) - 1)
-    seen, best = secant_levels(deviation, 10, LEVELS)
-    assert best == 20
+def test_law_refuses_one_code_a_fall_and_a_missing_figure():
+    with pytest.raises(MeasureError, match="two distinct"):
+        fit_law([32, 32], [2e6, 2e6])
+    with pytest.raises(MeasureError, match="does not rise"):
+        fit_law([0, 63], [10e6, 0.3e6])
+    with pytest.raises(MeasureError, match="positive"):
+        fit_law([0, 63], [float("nan"), 10e6])
 
 
-def test_best_is_least_magnitude_in_both_orders():
-    for values in ({10: 0.004, 11: -0.001}, {10: 0.001, 11: -0.004}):
-        seen, best = secant_levels(lambda level: values.get(level, 0.01 if level < 10 else -0.01),
-                                   10, range(10, 12))
-        assert best == min(values, key=lambda level: abs(values[level]))
+def test_frequency_for_current_inside_and_beyond_the_points():
+    # current proportional to f: 10 uA at 1 MHz
+    points = [(1e6, 10e-6), (2e6, 20e-6)]
+    assert frequency_for_current(points, 15e-6) == pytest.approx(1.5e6, rel=1e-6)
+    assert frequency_for_current(points, 40e-6) == pytest.approx(4e6, rel=1e-6)
+    assert frequency_for_current(list(reversed(points)), 5e-6) == pytest.approx(0.5e6, rel=1e-6)
 
 
-def test_first_guess_from_the_frequency_law():
-    law = lambda level: 0.26e6 * 1.07 ** level
-    charge = 50e-12 * 0.1
-    level = first_guess(16.7e-6, charge, 1.0, law, LEVELS)
-    assert law(level) == pytest.approx(16.7e-6 / (2 * charge), rel=0.04)
+def test_frequency_for_current_follows_a_windowed_stage():
+    # current as f ** 0.5: the packet shrinks as the period does
+    points = [(1e6, 10e-6), (4e6, 20e-6)]
+    assert frequency_for_current(points, 14.142e-6) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_frequency_for_current_refuses_a_reversed_sign_or_a_fall():
+    with pytest.raises(MeasureError, match="positive"):
+        frequency_for_current([(1e6, -10e-6), (2e6, 20e-6)], 15e-6)
+    with pytest.raises(MeasureError, match="does not rise"):
+        frequency_for_current([(1e6, 20e-6), (2e6, 10e-6)], 15e-6)
+
+
+def test_nearest_level_in_both_orders():
+    law = lambda level: 0.2e6 * 1.07 ** (level + 4)
+    wanted = law(27) * 1.02
+    assert nearest_level(range(0, 60), law, wanted) == 27
+    assert nearest_level(range(59, -1, -1), law, wanted) == 27
+    assert nearest_level(range(0, 40), law, law(50)) == 39
+
+
+def test_level_step_sign_and_size():
+    assert level_step(+9.1e-3, 3e-3) == 3
+    assert level_step(-6.2e-3, 3e-3) == -2
+    with pytest.raises(MeasureError):
+        level_step(5e-3, 0.0)

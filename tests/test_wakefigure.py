@@ -3,7 +3,7 @@ import pytest
 
 from hatch.wakefigure import PROBE, figures
 
-VSTORE = 1.1
+VDD, VSTORE = 0.6, 1.1
 
 
 def record(bias_at=None, packet_at=None, window_open=True, release=2e-6):
@@ -13,25 +13,25 @@ def record(bias_at=None, packet_at=None, window_open=True, release=2e-6):
     started = time > (bias_at if bias_at is not None else 1.0)
     data[f"v({PROBE}.xbias.n1)"] = 0.30 + 0.2 * started
     pulse = (time % 1e-6) < 0.2e-6
-    data[f"v({PROBE}.ga_n)"] = np.where(pulse & window_open, 0.0, VSTORE)
-    data[f"v({PROBE}.gb_n)"] = np.full_like(time, VSTORE)
+    data[f"v({PROBE}.ga_n)"] = np.where(pulse & window_open, 0.0, VDD)
+    data[f"v({PROBE}.gb_n)"] = np.full_like(time, VDD)
     active = time > (packet_at if packet_at is not None else 1.0)
     data["i(vout_meter)"] = np.where(active & pulse, 20e-6, 0.0)
     return data
 
 
 def test_later_of_bias_and_packet_in_both_orders():
-    early = figures(record(bias_at=12e-6, packet_at=30e-6), VSTORE)
+    early = figures(record(bias_at=12e-6, packet_at=30e-6), VDD, VSTORE)
     assert early["t_packet_us"] == pytest.approx(28.05, abs=0.1)
-    late = figures(record(bias_at=40e-6, packet_at=10e-6), VSTORE)
+    late = figures(record(bias_at=40e-6, packet_at=10e-6), VDD, VSTORE)
     assert late["t_packet_us"] == pytest.approx(38, abs=0.1)
 
 
 def test_packet_needs_an_open_window():
-    result = figures(record(bias_at=12e-6, packet_at=30e-6, window_open=False), VSTORE)
+    result = figures(record(bias_at=12e-6, packet_at=30e-6, window_open=False), VDD, VSTORE)
     assert "t_packet_us" not in result and "t_first_packet_us" not in result
 
 
 def test_no_value_without_bias():
-    result = figures(record(bias_at=None, packet_at=10e-6), VSTORE)
+    result = figures(record(bias_at=None, packet_at=10e-6), VDD, VSTORE)
     assert "t_packet_us" not in result and "t_bias_us" not in result

@@ -1,29 +1,41 @@
-// Behavioural loop around hatch_ctrl: a constant source whose held input falls with the level.
+// Behavioural loop around hatch_ctrl: CMP = (VIN above its pair), VIN settling toward the level's own value.
 `timescale 1ns / 1ps
 
 module loop_tb;
-    parameter int EQUILIBRIUM = 27;  // level whose input sits just above the pair
-    parameter int LATENCY = 1;       // extra SCK periods between a level and the decision it sets
+    parameter int SETTLE_PCT = 100;  // share of its step that VIN settles within one decision
+    localparam int LATENCY = (SETTLE_PCT >= 100) ? 0 : (SETTLE_PCT >= 50) ? 1 : 2;
+    localparam int SETTLE_MAX = 24;  // decisions from release: six halving steps, then tracking
+    localparam int HOLD = 200;       // decisions watched after settling
 
     logic sck = 0, pd = 0, cmp = 0, force_level = 0;
     logic [5:0] lvl = '0;
     logic [5:0] fc;
     logic [1:0] wc, seg;
+    logic acq;
     int failures = 0;
+    int target = 0;
 
     hatch_ctrl dut (.*);
 
     always #4000 sck = ~sck;
 
     // PLANT
-    // The input is above its pair (CMP = 1) at or below EQUILIBRIUM, below it above.
-    logic [5:0] history [0:3];
+    // VIN, in levels above its pair, settles toward target - level - 1/2; it starts far above, at
+    // the open-circuit voltage. A tracking decision lasts four acquiring ones (the prescaler
+    // divides by 16, not 4). With SETTLE_PCT = 100 this is CMP = (level < target).
+    real vin = 100.0;
+    real settle;
     always @(posedge sck) begin
-        history[0] <= dut.active;
-        for (int i = 1; i < 4; i++) history[i] <= history[i - 1];
+        #1 settle = acq ? SETTLE_PCT / 100.0 : 1.0 - (1.0 - SETTLE_PCT / 100.0) ** 4;
+        vin = pd ? 100.0 : vin + settle * (target - int'(dut.active) - 0.5 - vin);
     end
-    wire [5:0] seen = (LATENCY == 0) ? dut.active : history[(LATENCY == 0) ? 0 : LATENCY - 1];
-    always @(negedge sck) if (!pd) cmp <= (seen <= 6'(EQUILIBRIUM));
+    always @(negedge sck) if (!pd) cmp <= (vin > 0.0);
+
+    // ATTACKS
+    // An attack reloads the halving step while tracking.
+    int attacks = 0;
+    always @(posedge sck) if (!pd && dut.running && dut.step == 6'd0 && cmp && dut.ones == 4'(dut.ATTACK - 1)
+                              && dut.level != 6'(dut.TOP)) attacks++;
 
     // CHECKS
     task automatic expect_level(input int want, input string what);
@@ -33,44 +45,68 @@ module loop_tb;
         end
     endtask
 
-    int settled_at, jumps, span_low, span_high;
-    initial begin
-        for (int i = 0; i < 4; i++) history[i] = 6'(dut.TOP);
+    task automatic reset_and_release();
         #1 pd = 1;
         repeat (3) @(posedge sck);
-        if ((^{fc, wc, seg}) === 1'bx) begin
+        if ((^{fc, wc, seg, acq}) === 1'bx) begin
             failures++;
-            $display("FAIL reset: unknown output fc %b wc %b seg %b", fc, wc, seg);
+            $display("FAIL reset: unknown output fc %b wc %b seg %b acq %b", fc, wc, seg, acq);
         end
         expect_level(dut.TOP, "power-down level");
-
-        // CONSTANT SOURCE FROM RELEASE
+        if (acq !== 1'b1) begin
+            failures++;
+            $display("FAIL reset: acq %b, expected 1", acq);
+        end
         @(negedge sck) pd = 0;
-        settled_at = -1;
-        jumps = 0;
-        span_low = 63;
-        span_high = 0;
-        for (int cycle = 0; cycle < 20 * (dut.TOP + 1); cycle++) begin
-            @(posedge sck);
-            #1;
-            if (settled_at < 0 && dut.active <= 6'(EQUILIBRIUM + 1)) settled_at = cycle;
-            if (settled_at >= 0 && cycle > settled_at + 4) begin
-                if (dut.active == 6'(dut.TOP)) jumps++;
-                if (dut.active < span_low) span_low = dut.active;
-                if (dut.active > span_high) span_high = dut.active;
+    endtask
+
+    int settled_at, span_low, span_high, equilibrium, worst_settle = 0, worst_span = 0;
+    int total_attacks = 0;
+    initial begin
+        // EVERY TARGET FROM RELEASE
+        for (target = 0; target <= dut.TOP + 1; target++) begin
+            equilibrium = (target > dut.TOP) ? dut.TOP : target;
+            reset_and_release();
+            attacks = 0;
+            settled_at = -1;
+            span_low = 63;
+            span_high = 0;
+            for (int cycle = 0; cycle < SETTLE_MAX + HOLD; cycle++) begin
+                @(posedge sck);
+                #1;
+                if (settled_at < 0 && !acq && int'(dut.active) >= equilibrium - 1 - LATENCY
+                    && int'(dut.active) <= equilibrium + LATENCY) settled_at = cycle;
+                if (settled_at >= 0 && cycle > settled_at + 2 * LATENCY + 2) begin
+                    if (dut.active < span_low) span_low = dut.active;
+                    if (dut.active > span_high) span_high = dut.active;
+                end
             end
+            if (settled_at < 0 || settled_at > SETTLE_MAX) begin
+                failures++;
+                $display("FAIL target %0d: settled at decision %0d", target, settled_at);
+            end
+            total_attacks += attacks;
+            if (attacks != 0) begin
+                failures++;
+                $display("FAIL target %0d: %0d attacks with a constant target", target, attacks);
+            end
+            if (span_high - span_low > 2 * LATENCY + 2) begin
+                failures++;
+                $display("FAIL target %0d: settled span %0d..%0d", target, span_low, span_high);
+            end
+            if (settled_at > worst_settle) worst_settle = settled_at;
+            if (span_high - span_low > worst_span) worst_span = span_high - span_low;
         end
-        if (settled_at < 0 || settled_at > 2 * (dut.TOP + 1)) begin
+
+        // ATTACK AFTER A SOURCE STEP
+        target = 10;
+        reset_and_release();
+        repeat (SETTLE_MAX + 10) @(posedge sck);
+        target = dut.TOP + 1;
+        repeat (dut.ATTACK + 2) @(posedge sck);
+        #1 if (!acq && dut.active != dut.TOP) begin
             failures++;
-            $display("FAIL descent: settled at cycle %0d", settled_at);
-        end
-        if (jumps != 0) begin
-            failures++;
-            $display("FAIL settled loop jumped to the top level %0d times", jumps);
-        end
-        if (span_high - span_low > 2 * LATENCY + 2) begin
-            failures++;
-            $display("FAIL settled span %0d..%0d", span_low, span_high);
+            $display("FAIL no attack after a step to the top: level %0d", dut.active);
         end
 
         // RAILS
@@ -86,9 +122,9 @@ module loop_tb;
         force_level = 1;
         lvl = 6'd12;
         #10 expect_level(12, "FORCE with LVL 12");
-        if (fc !== 6'd16 || wc !== 2'b11 || seg !== 2'b01) begin
+        if (fc !== 6'd16 || wc !== 2'b11 || seg !== 2'b01 || acq !== 1'b0) begin
             failures++;
-            $display("FAIL table at level 12: fc %0d wc %b seg %b", fc, wc, seg);
+            $display("FAIL table at level 12: fc %0d wc %b seg %b acq %b", fc, wc, seg, acq);
         end
         lvl = 6'd63;
         #10 expect_level(dut.TOP, "FORCE with LVL above the top");
@@ -97,8 +133,9 @@ module loop_tb;
             $display("FAIL table at the top: fc %0d wc %b seg %b", fc, wc, seg);
         end
 
-        $display("settled_cycle = %0d", settled_at);
-        $display("settled_span = %0d", span_high - span_low);
+        $display("settled_decisions = %0d", worst_settle);
+        $display("settled_span = %0d", worst_span);
+        $display("attacks = %0d", total_attacks);
         $display("failures = %0d", failures);
         $finish;
     end

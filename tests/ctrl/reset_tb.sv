@@ -6,6 +6,7 @@ module reset_tb;
     logic [5:0] lvl = '0;
     logic [5:0] fc;
     logic [1:0] wc, seg;
+    logic acq;
     int unknown = 0, samples = 0;
     int unsigned seed = 32'd20261222;
 
@@ -15,7 +16,7 @@ module reset_tb;
 
     task automatic sample();
         samples++;
-        if ((^{fc, wc, seg}) === 1'bx) unknown++;
+        if ((^{fc, wc, seg, acq}) === 1'bx) unknown++;
     endtask
 
     initial begin

@@ -6,6 +6,7 @@ module table_tb;
     logic [5:0] lvl = '0;
     logic [5:0] fc;
     logic [1:0] wc, seg;
+    logic acq;
 
     hatch_ctrl dut (.*);
 
