@@ -1,25 +1,32 @@
 hatch_pwr noload: plate and gate energy per clock cycle with no net transfer
 
 * OPERATING POINT
-* VIN = VSTORE/2 exactly, so the 10 uW phases move no net charge and all the
-* energy drawn is the plate and gate term.
-.param freq=2e6 window=0.2 seg1=0
+* VIN = VSTORE/2 exactly, so the phases move no net charge and all the energy
+* drawn is the plate and gate term: the 10 uW level (WC 20 %, SEG 01, 2 MHz)
+* and the 40 uW level (continuous, SEG 11, at its hold frequency).
+.param freq=2e6 window=0.2 cont=0 seg1=0 gopen=1
 .param period={1/freq} guard={0.04/freq}
+.param on_width={cont > 0.5 ? 0.5/freq-3*guard : window/freq}
 
-* PHASES (VCTL)
-Vctl vctl 0 {vstore}
-Vba ba_src 0 pulse(0 {vstore} {guard} 1n 1n {period/2-guard-1n} {period})
-Vbb bb_src 0 pulse(0 {vstore} {period/2+guard} 1n 1n {period/2-guard-1n} {period})
-Vga ga_src 0 pulse({vstore} 0 {2*guard} 1n 1n {window*period-1n} {period})
-Vgb gb_src 0 pulse({vstore} 0 {period/2+2*guard} 1n 1n {window*period-1n} {period})
+* PHASES (VCTL) AND CODES (VSTORE)
+* VCTL runs at VIN, here VSTORE/2; the code and power-down buffers have their own storage-level
+* supply, so the stage's meters see the stage alone.
+Vctl vctl 0 {vstore/2}
+Vlogic vlogic 0 {vstore}
+Vba ba_src 0 pulse(0 {vstore/2} {guard} 1n 1n {period/2-guard-1n} {period})
+Vbb bb_src 0 pulse(0 {vstore/2} {period/2+guard} 1n 1n {period/2-guard-1n} {period})
+Vga ga_src 0 pulse({vstore/2} {vstore/2*(1-gopen)} {2*guard} 1n 1n {on_width-1n} {period})
+Vgb gb_src 0 pulse({vstore/2} {vstore/2*(1-gopen)} {period/2+2*guard} 1n 1n {on_width-1n} {period})
 Vs1 seg1_src 0 {seg1*vstore}
 Vs0 seg0_src 0 {vstore}
 Xbba ba ba_src vctl 0 sg13g2_buf_1
 Xbbb bb bb_src vctl 0 sg13g2_buf_1
 Xbga ga_n ga_src vctl 0 sg13g2_buf_1
 Xbgb gb_n gb_src vctl 0 sg13g2_buf_1
-Xbs1 seg1 seg1_src vctl 0 sg13g2_buf_1
-Xbs0 seg0 seg0_src vctl 0 sg13g2_buf_1
+Xbs1 seg1 seg1_src vlogic 0 sg13g2_buf_1
+Xbs0 seg0 seg0_src vlogic 0 sg13g2_buf_1
+Vpd pd_src 0 0
+Xbpd pd pd_src vlogic 0 sg13g2_buf_1
 
 * SOURCE AND STORAGE
 Vsrc src 0 {vstore/2}
@@ -28,10 +35,14 @@ Xcin vin 0 cap_cmim w=816.5u l=816.5u
 Vmi vin vin_dut 0
 Xcst vst 0 cap_cmim w=1155u l=1155u
 Vms vst vst_dut 0
-.ic v(vin)={vstore/2} v(vst)={vstore}
+* Plates, boost nodes and wells start near their periodic values, so the
+* operating point of the floating nodes converges.
+.csparam pair={vdd} storage={vstore}
+.ic v(vin)={vstore/2} v(vst)={vstore} v(xdut.ta)={vstore/2} v(xdut.tb)={vstore/2} v(xdut.boost_a)={vstore/2}
++ v(xdut.boost_b)={vstore/2} v(xdut.well_a)={vstore} v(xdut.well_b)={vstore}
 
 * DEVICE
-Xdut vin_dut vst_dut 0 ba bb ga_n gb_n seg1 seg0 hatch_pwr
+Xdut vin_dut vst_dut 0 pd ba bb ga_n gb_n seg1 seg0 hatch_pwr
 
 .control
 save v(vin) v(vst) vmi#branch vms#branch v(xdut.ta) v(xdut.pa)
@@ -53,21 +64,10 @@ let e_cycle_pj = (e_vin + e_vst)/4*1e12
 let e_vin_pj = e_vin/4*1e12
 let e_vstore_pj = e_vst/4*1e12
 
-* TOP PLATE BY CHARGE SHARING
-* With both switches of phase A off, the push edge moves TA by
-* dPA x C_fly/(C_fly + C_top).
-let t0 = tstop - period
-let tpre = t0 + guard - 1n
-let tpost = t0 + 2*guard - 1n
-meas tran pa_pre find v(xdut.pa) at=$&tpre
-meas tran pa_post find v(xdut.pa) at=$&tpost
-meas tran ta_pre find v(xdut.ta) at=$&tpre
-meas tran ta_post find v(xdut.ta) at=$&tpost
-let top_pct = 100*((pa_post - pa_pre)/(ta_post - ta_pre) - 1)
-
 * BOTTOM PLATE
 * Wiring and Metal5 estimate plus the plate drivers' drain junctions over the
 * last period; their overlap to the driver gates is counted as gate drive.
+let t0 = tstop - period
 meas tran cj_pus avg @n.xdut.xpua_s.nsg13_lv_pmos[cjd] from=$&t0 to=$&tstop
 meas tran cj_pul avg @n.xdut.xpua_l.nsg13_lv_pmos[cjd] from=$&t0 to=$&tstop
 meas tran cj_pd avg @n.xdut.xpda.nsg13_lv_nmos[cjd] from=$&t0 to=$&tstop
@@ -78,21 +78,49 @@ let cfly_pf = cfly*1e12
 set r_e10 = $&e_cycle_pj
 set r_ev10 = $&e_vin_pj
 set r_es10 = $&e_vstore_pj
-set r_top = $&top_pct
 set r_bot = $&bottom_pct
 set r_cfly = $&cfly_pf
 
-* CONTINUOUS, FULL SEGMENT
-alterparam window=0.34
+* TOP PLATE BY CHARGE SHARING
+* Windows held shut, so with both switches of phase A off the push edge moves
+* TA by dPA x C_fly/(C_fly + C_top). Read once both plates have settled, just
+* before BA falls, whatever the drivers' delay at the corner.
+alterparam gopen=0
+reset
+save v(xdut.ta) v(xdut.pa)
+let tstop = 4*period
+tran $&tstep $&tstop
+let t0 = tstop - period
+let tpre = t0 + guard - 1n
+let tpost = t0 + period/2 - 1n
+meas tran pa_pre find v(xdut.pa) at=$&tpre
+meas tran pa_post find v(xdut.pa) at=$&tpost
+meas tran ta_pre find v(xdut.ta) at=$&tpre
+meas tran ta_post find v(xdut.ta) at=$&tpost
+let top_pct = 100*((pa_post - pa_pre)/(ta_post - ta_pre) - 1)
+set r_top = $&top_pct
+alterparam gopen=1
+
+* CONTINUOUS, FULL SEGMENT, AT THE 40 UW HOLD FREQUENCY
+let f40 = 40e-6 / $&pair / (2 * 50e-12 * (2 * $&pair - $&storage))
+set r_f40 = $&f40
+alterparam freq=$r_f40
+alterparam cont=1
 alterparam seg1=1
 reset
+let period = 1/$r_f40
+let tstop = 16*period
+let tstep = period/200
 tran $&tstep $&tstop
-let ta = tstop - 4*period
+let ta = tstop - 8*period
 let p_vin = v(vin)*vmi#branch
 let p_vst = v(vst)*vms#branch
 meas tran e_vin integ p_vin from=$&ta to=$&tstop
 meas tran e_vst integ p_vst from=$&ta to=$&tstop
-let e_cycle_full_pj = (e_vin + e_vst)/4*1e12
+let e_cycle_full_pj = (e_vin + e_vst)/8*1e12
+let f40 = $r_f40
+let p_40u_nw = e_cycle_full_pj*1e-12*f40*1e9
+let f40_mhz = f40/1e6
 
 let e_cycle_pj = $r_e10
 let e_vin_pj = $r_ev10
@@ -101,7 +129,9 @@ let top_pct = $r_top
 let bottom_pct = $r_bot
 let cfly_pf = $r_cfly
 let p_2mhz_nw = e_cycle_pj*1e-12*2e6*1e9
-print e_cycle_pj e_vin_pj e_vstore_pj e_cycle_full_pj p_2mhz_nw top_pct bottom_pct cfly_pf
+print e_cycle_pj e_vin_pj e_vstore_pj p_2mhz_nw
+print e_cycle_full_pj f40_mhz p_40u_nw
+print top_pct bottom_pct cfly_pf
 .endc
 
 .end

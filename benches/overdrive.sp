@@ -9,20 +9,25 @@ hatch_pwr overdrive: VIN-side gate drive, recharge shortfall and current drive
 .param rsrc={vdd*vdd/(drive*p_avail)}
 .param rload={vstore*vstore/(0.85*drive*p_avail)}
 
-* PHASES (VCTL)
-Vctl vctl 0 {vstore}
-Vba ba_src 0 pulse(0 {vstore} {guard} 1n 1n {period/2-guard-1n} {period})
-Vbb bb_src 0 pulse(0 {vstore} {period/2+guard} 1n 1n {period/2-guard-1n} {period})
-Vga ga_src 0 pulse({vstore} 0 {2*guard} 1n 1n {on_width-1n} {period})
-Vgb gb_src 0 pulse({vstore} 0 {period/2+2*guard} 1n 1n {on_width-1n} {period})
+* PHASES (VCTL) AND CODES (VSTORE)
+* VCTL runs at VIN; the code and power-down buffers have their own storage-level
+* supply, so the stage's meters see the stage alone.
+Vctl vctl 0 {vdd}
+Vlogic vlogic 0 {vstore}
+Vba ba_src 0 pulse(0 {vdd} {guard} 1n 1n {period/2-guard-1n} {period})
+Vbb bb_src 0 pulse(0 {vdd} {period/2+guard} 1n 1n {period/2-guard-1n} {period})
+Vga ga_src 0 pulse({vdd} 0 {2*guard} 1n 1n {on_width-1n} {period})
+Vgb gb_src 0 pulse({vdd} 0 {period/2+2*guard} 1n 1n {on_width-1n} {period})
 Vs1 seg1_src 0 {seg1*vstore}
 Vs0 seg0_src 0 {seg0*vstore}
 Xbba ba ba_src vctl 0 sg13g2_buf_1
 Xbbb bb bb_src vctl 0 sg13g2_buf_1
 Xbga ga_n ga_src vctl 0 sg13g2_buf_1
 Xbgb gb_n gb_src vctl 0 sg13g2_buf_1
-Xbs1 seg1 seg1_src vctl 0 sg13g2_buf_1
-Xbs0 seg0 seg0_src vctl 0 sg13g2_buf_1
+Xbs1 seg1 seg1_src vlogic 0 sg13g2_buf_1
+Xbs0 seg0 seg0_src vlogic 0 sg13g2_buf_1
+Vpd pd_src 0 0
+Xbpd pd pd_src vlogic 0 sg13g2_buf_1
 
 * SOURCE AND STORAGE
 Vvoc voc 0 {2*vdd}
@@ -31,11 +36,14 @@ Xcin vin 0 cap_cmim w=816.5u l=816.5u
 Vmi vin vin_dut 0
 Xcst vst 0 cap_cmim w=1155u l=1155u
 Rload vst 0 {rload}
-.ic v(vin)={vdd} v(vst)={vstore}
+* Plates, boost nodes and wells start near their periodic values, so the
+* operating point of the floating nodes converges.
+.ic v(vin)={vdd} v(vst)={vstore} v(xdut.ta)={vdd} v(xdut.tb)={vdd} v(xdut.boost_a)={vdd} v(xdut.boost_b)={vdd}
++ v(xdut.well_a)={vstore} v(xdut.well_b)={vstore}
 .csparam pair={vdd} half={vstore/2} storage={vstore}
 
 * DEVICE
-Xdut vin_dut vst 0 ba bb ga_n gb_n seg1 seg0 hatch_pwr
+Xdut vin_dut vst 0 pd ba bb ga_n gb_n seg1 seg0 hatch_pwr
 
 .control
 save v(vin) v(vst) vmi#branch v(xdut.ta) v(xdut.tb) v(xdut.pa) v(xdut.pb) v(xdut.boost_a) v(xdut.boost_b) v(xdut.pus_a) v(xdut.pus_b) v(xdut.pul_a) v(xdut.pul_b)
@@ -181,19 +189,41 @@ let drive_ratio = drive10_ratio
 if drive40_ratio < drive_ratio
   let drive_ratio = drive40_ratio
 end
-compose gate values $r_g10a $r_g10b $r_g40a $r_g40b
-compose pullup values $r_u10a $r_u10b $r_u40a $r_u40b
-compose top10 values $r_ta10 $r_tb10
-compose bottom10 values $r_pa10 $r_pb10
-compose top40 values $r_ta40 $r_tb40
-compose bottom40 values $r_pa40 $r_pb40
+* Least of each group; compose is not used, since it reads a list with
+* negative values as one expression.
+let gate = vector(4)
+let gate[0] = $r_g10a
+let gate[1] = $r_g10b
+let gate[2] = $r_g40a
+let gate[3] = $r_g40b
+let pullup = vector(4)
+let pullup[0] = $r_u10a
+let pullup[1] = $r_u10b
+let pullup[2] = $r_u40a
+let pullup[3] = $r_u40b
+let top10 = vector(2)
+let top10[0] = $r_ta10
+let top10[1] = $r_tb10
+let bottom10 = vector(2)
+let bottom10[0] = $r_pa10
+let bottom10[1] = $r_pb10
+let top40 = vector(2)
+let top40[0] = $r_ta40
+let top40[1] = $r_tb40
+let bottom40 = vector(2)
+let bottom40[0] = $r_pa40
+let bottom40[1] = $r_pb40
 let vgs_min_mv = 1000 * vecmin(gate)
 let vsg_pullup_min_mv = 1000 * vecmin(pullup)
 let top_short10_mv = 1000 * vecmax(top10)
 let bottom_short10_mv = 1000 * vecmax(bottom10)
 let top_short40_mv = 1000 * vecmax(top40)
 let bottom_short40_mv = 1000 * vecmax(bottom40)
-compose shorts values $&top_short10_mv $&bottom_short10_mv $&top_short40_mv $&bottom_short40_mv
+let shorts = vector(4)
+let shorts[0] = top_short10_mv
+let shorts[1] = bottom_short10_mv
+let shorts[2] = top_short40_mv
+let shorts[3] = bottom_short40_mv
 let shortfall_mv = vecmax(shorts)
 let vin10_mv = 1000 * $r_vin10
 let vin40_mv = 1000 * $r_vin40

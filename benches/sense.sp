@@ -1,89 +1,117 @@
-hatch_sense trip point, kickback and power against the paired input
+hatch_sense trip point, kickback, decision time and power at 2 MHz
 
-* The kit's flip-flops and buffers stop with 'timestep too small' at the default charge
-* tolerance (docs/failures.md); chgtol=1e-16 keeps the run going.
+* At the default charge tolerance the slow corner stops with 'timestep too small' on the
+* 1 nF input node at a decision.
 .option chgtol=1e-16
 
 * SUPPLIES
-* The sensor has its own source so that its power excludes the buffers.
-VCTL VCTL 0 {vstore}
-VDUT VDUT 0 {vstore}
+* VCTL is the corner's input voltage; the drivers and the load have their own sources so
+* that the sensor's power is its own.
+VCTL VCTL 0 {vdd}
+VSTORE VSTORE 0 {vstore}
+VDRIVE VDRIVE 0 {vdd}
+VLOAD VLOAD 0 {vstore}
 
 * HARVESTER FIXTURE
-* Thevenin source ramping the input across the pair; the trip is read on Cin.
-.param span=0.035 tstart=3.2u tramp=112u hold=0
-VOC VOC 0 PWL(0 {vdd-span*(1-hold)} {tstart} {vdd-span*(1-hold)} {tstart+tramp} {vdd+span*(1-hold)})
-RSRC VOC VIN 10k
+* Source resistance of the 10 uW level into Cin. The source leads by slope x R x Cin, so VIN
+* itself ramps at the set slope from the first step; the trip is read on VIN.
+.param rsource={vdd*vdd/10u} rc={vdd*vdd/10u*1n}
+.param vstart={vdd-0.04} slope=1e3 tstart=8u tend=88u
+VOC VOC 0 PWL(0 {vstart} {tstart} {vstart} {tstart+1n} {vstart+slope*rc} {tend} {vstart+slope*(tend-tstart+rc)})
+RSOURCE VOC VIN {rsource}
 XCIN VIN 0 cap_cmim w=816u l=816u
 
 * SENSE TIMING
-* Prescaler by 16: SEN over counts 4 to 6, SCLK over count 5.
-.param tclk=100n
-VSEN SENSRC 0 PULSE(0 {vstore} {4*tclk} 1n 1n {3*tclk-1n} {16*tclk})
-VSCLK SCLKSRC 0 PULSE(0 {vstore} {5*tclk} 1n 1n {tclk-1n} {16*tclk})
-XBSEN SEN SENSRC VCTL 0 sg13g2_buf_1
-XBSCLK SCLK SCLKSRC VCTL 0 sg13g2_buf_1
+* CLK 2 MHz, SCK = CLK/16: SEN over counts 1 to 3, SCLK over count 2.
+.param tclk=500n tedge=1n
+VSEN SENSOURCE 0 PULSE(0 {vdd} {tclk} {tedge} {tedge} {3*tclk-tedge} {16*tclk})
+VSCLK SCLKSOURCE 0 PULSE(0 {vdd} {2*tclk} {tedge} {tedge} {tclk-tedge} {16*tclk})
+XBSEN SEN SENSOURCE VDRIVE 0 sg13g2_buf_1
+XBSCLK SCLK SCLKSOURCE VDRIVE 0 sg13g2_buf_1
 
 * DEVICE
-XDUT VDUT 0 VIN SEN SCLK CMP hatch_sense
-XLOAD CMPBUF CMP VCTL 0 sg13g2_buf_1
-.ic v(VIN)={vdd-span} v(XDUT.TAP)={0.5455*vstore} v(XDUT.INP)={vdd-span} v(CMP)=0 v(XDUT.CMP_N)={vstore}
+XDUT VCTL VSTORE 0 VIN SEN SCLK CMP hatch_sense
+XLOAD CMPBUF CMP VLOAD 0 sg13g2_buf_1
+.ic v(VIN)={vstart} v(XDUT.INP)={vstart} v(XDUT.TAP)={6/11*vstore} v(CMP)=0 v(XDUT.CMP_N)={vstore}
 .csparam pair={vdd} storage={vstore}
 
 .control
-save v(VIN) v(CMP) v(SCLK) v(XDUT.TAP) v(XDUT.INP) vdut#branch
+save v(VIN) v(CMP) v(SCLK) v(XDUT.UP) v(XDUT.TAP) v(XDUT.INP) vctl#branch vstore#branch
 set p_pair = $&pair
 set p_storage = $&storage
 let half = storage/2
+let halfctl = pair/2
 set p_half = $&half
+set p_halfctl = $&halfctl
 
-* TRIP AT 10 MHZ CLK
-* The shortest SEN of the oscillator's range; one decision every 1.6 us, 1 mV apart.
-tran 5n 115.6u
-meas tran vtrip find v(VIN) when v(CMP)=$p_half rise=1 td=3.2u
-meas tran ttrip when v(CMP)=$p_half rise=1 td=3.2u
-let step = 2*0.035*1.6u/112u
-let trip_err_mv = 1000*(vtrip - $p_pair - step/2)
+* COARSE TRIP
+* 8 mV a decision from 40 mV below the pair.
+tran 10n 88u
+meas tran vcoarse find v(VIN) when v(CMP)=$p_half rise=1
+let vfine = vcoarse - 0.022
+set p_vfine = $&vfine
 
-* KICKBACK AT THE TRIP DECISION
-let tsearch = ttrip - 90n
-meas tran tsclk when v(SCLK)=$p_half rise=1 td=$&tsearch
+* FINE TRIP
+* 1 mV a decision from 22 mV below the coarse trip, which reads up to 8 mV a step and 5 mV
+* of input filter lag high. The input filter still lags 0.6 mV at this slope. A flip within
+* the first five decisions means the pass started above the trip, and voids the figure.
+alterparam vstart = $p_vfine
+alterparam slope = 125
+alterparam tend = 200u
+reset
+tran 10n 200u
+meas tran vtrip find v(VIN) when v(CMP)=$p_half rise=1
+meas tran tflip when v(CMP)=$p_half rise=1
+let step = 125*16*500n
+let trip_err_mv = 1000*(vtrip - step/2 - $p_pair)
+
+* KICKBACK AND DECISION AT THE TRIP
+let tsearch = tflip - 400n
+meas tran tsclk when v(SCLK)=$p_halfctl rise=1 td=$&tsearch
+meas tran tup when v(XDUT.UP)=$p_halfctl rise=1 td=$&tsearch
 let tpre = tsclk - 2n
-let tend = tsclk + 100n
+let twindow = tsclk + 500n
 let diff = v(XDUT.TAP) - v(XDUT.INP)
 meas tran tap_pre find v(XDUT.TAP) at=$&tpre
-meas tran tap_hi max v(XDUT.TAP) from=$&tsclk to=$&tend
-meas tran tap_lo min v(XDUT.TAP) from=$&tsclk to=$&tend
+meas tran tap_lo min v(XDUT.TAP) from=$&tsclk to=$&twindow
 meas tran diff_pre find diff at=$&tpre
-meas tran diff_hi max diff from=$&tsclk to=$&tend
-meas tran diff_lo min diff from=$&tsclk to=$&tend
-compose kick_tap values tap_hi-tap_pre tap_pre-tap_lo
+meas tran diff_hi max diff from=$&tsclk to=$&twindow
+meas tran diff_lo min diff from=$&tsclk to=$&twindow
 compose kick_diff values diff_hi-diff_pre diff_pre-diff_lo
-let kick_tap_mv = 1000*vecmax(kick_tap)
 let kick_diff_mv = 1000*vecmax(kick_diff)
-let t_decide_ns = 1e9*(ttrip - tsclk)
+let kick_tap_mv = 1000*(tap_pre - tap_lo)
+let t_decide_ns = 1e9*(tup - tsclk)
 let tap_ratio = tap_pre/$p_storage
 set r_err = $&trip_err_mv
-set r_kick = $&kick_tap_mv
 set r_kdiff = $&kick_diff_mv
+set r_ktap = $&kick_tap_mv
 set r_tdec = $&t_decide_ns
 set r_ratio = $&tap_ratio
+set r_tflip = $&tflip
 
-* POWER AT 2 MHZ CLK
-* Input held at the pair; two whole decision periods of 8 us after the first.
-alterparam tclk=500n
-alterparam hold=1
+* POWER AT THE PAIR
+* Input held at the pair; two whole decision periods after the first, both supplies.
+alterparam vstart = $p_pair
+alterparam slope = 0
+alterparam tend = 24.5u
 reset
-tran 10n 24.1u
-meas tran idut avg vdut#branch from=8u to=24u
-let p_nw = -1e9*idut*$p_storage
+tran 10n 24.5u
+meas tran ictl avg vctl#branch from=8.25u to=24.25u
+meas tran istore avg vstore#branch from=8.25u to=24.25u
+let p_nw = -1e9*(ictl*$p_pair + istore*$p_storage)
 
 let trip_err_mv = $r_err
-let kick_tap_mv = $r_kick
 let kick_diff_mv = $r_kdiff
+let kick_tap_mv = $r_ktap
 let t_decide_ns = $r_tdec
 let tap_ratio = $r_ratio
-print trip_err_mv kick_tap_mv kick_diff_mv t_decide_ns tap_ratio p_nw
+let tflip_us = 1e6*$r_tflip
+print kick_diff_mv kick_tap_mv t_decide_ns tap_ratio p_nw tflip_us
+if $r_tflip > 40e-6
+  print trip_err_mv
+else
+  echo "fine pass started above the trip: no trip figure"
+end
 .endc
 
 .end

@@ -1,73 +1,88 @@
-.subckt hatch_pwr VIN VSTORE VSS BA BB GA_N GB_N SEG1 SEG0
+.subckt hatch_pwr VIN VSTORE VSS PD BA BB GA_N GB_N SEG1 SEG0
 
-* PHASE LOGIC (VSTORE)
-Xba_n_p ba_n BA VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1           ; minimum inverter: one gate load on the phase wire
-Xba_n_n ba_n BA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               ; half the PMOS for about equal edges
-Xba_b_p ba_b ba_n VSTORE VSTORE sg13_lv_pmos w=3u l=0.13u ng=1   ; fan-out 4 into the plate driver gates
-Xba_b_n ba_b ba_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1             ; same buffer as phase A
-Xbb_n_p bb_n BB VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1           ; minimum inverter: one gate load on the phase wire
-Xbb_n_n bb_n BB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               ; half the PMOS for about equal edges
-Xbb_b_p bb_b bb_n VSTORE VSTORE sg13_lv_pmos w=3u l=0.13u ng=1         ; same buffer as phase A
-Xbb_b_n bb_b bb_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1             ; same buffer as phase A
+* POWER-DOWN CONTROL
+* In power-down VIN sits at Voc, 0.1 V above VSTORE, and every off device in
+* the VIN domain would see the full 1.3 V. Off NMOS return through the footer,
+* off PMOS hang from the header, so each leaks in a stack of two. The footer
+* also carries the plate pull-downs, the largest off devices in power-down.
+Xpdn_p pd_n PD VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1            ; weak: wakes the footer and shifters over 20 ns, not in a spike
+Xpdn_n pd_n PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; static
+Xpdv_p pdv pd_n VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1               ; static; VIN-level power-down
+Xpdv_n pdv pd_n foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1              ; static
+Xhead head pdv VIN VIN sg13_lv_pmos w=48u l=0.25u ng=8                 ; L = 0.25 um: same current at slow, a sixth of the leak at fast
+Xs1n_p seg1_n SEG1 VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1      ; static
+Xs1n_n seg1_n SEG1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1            ; static
+Xfoot foot pd_n VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4                ; Vgs = VSTORE, 130 ohm at slow in series with a pull-down
 
-* SEGMENT BUFFERS
-Xseg0_n_p seg0_n SEG0 VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1     ; minimum inverter: one gate load on the code wire
-Xseg0_n_n seg0_n SEG0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; half the PMOS for about equal edges
-Xseg0_b_p seg0_b seg0_n VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u ng=1   ; drives the four small-segment NAND gates, 6 um
-Xseg0_b_n seg0_b seg0_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; drives the four small-segment NAND gates, 6 um
-Xseg1_n_p seg1_n SEG1 VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1     ; minimum inverter: one gate load on the code wire
-Xseg1_n_n seg1_n SEG1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; half the PMOS for about equal edges
-Xseg1_b_p seg1_b seg1_n VSTORE VSTORE sg13_lv_pmos w=4u l=0.13u ng=1   ; drives both large pull-up gates
-Xseg1_b_n seg1_b seg1_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1         ; half its PMOS
-
-* POWER-DOWN DETECT
-* BA = BB = 1 never occurs in operation, so it marks power-down.
-Xpd_p1 pd_mid ba_n VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1        ; minimum: static once in power-down
-Xpd_p2 pd bb_n pd_mid VSTORE sg13_lv_pmos w=1u l=0.13u ng=1            ; minimum: static once in power-down
-Xpd_n1 pd ba_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; minimum: static once in power-down
-Xpd_n2 pd bb_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; minimum: static once in power-down
-Xpdn_p pd_n pd VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1            ; minimum: static once in power-down
-Xpdn_n pd_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; minimum: static once in power-down
+* PHASE A: SHIFTER TO VSTORE
+* The latch's NMOS act at once and its weak PMOS a few ns later, so ua
+* leads on the rising phase and ub on the falling one. The pull-downs follow
+* ua and the pull-ups ub, so a pull-down is always off before its pull-up is
+* on, and the other way. Power-down leaves the latch at phase low.
+Xia_p ba_n BA VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1                   ; one gate on the phase wire
+Xia_n ba_n BA foot VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; one gate on the phase wire
+Xsa_1 ua_a BA VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                   ; 2.5x the latch PMOS at slow, Vgs = VIN
+Xsa_2 ub_a ba_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                 ; 2.5x the latch PMOS at slow, Vgs = VIN
+Xsa_3 ua_a ub_a VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1           ; 2.8 uA at slow
+Xsa_4 ub_a ua_a VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1           ; 2.8 uA at slow
+Xxa_p x_a ua_a VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1          ; minimum load on the latch
+Xxa_n x_a ua_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; minimum load on the latch
+Xda_p1 pdg_am x_a VSTORE VSTORE sg13_lv_pmos w=1u l=0.5u ng=1          ; long: pull-down on 2 ns after the pull-ups are off
+Xda_p2 pdg_a PD pdg_am VSTORE sg13_lv_pmos w=1u l=0.5u ng=1            ; long: pull-down on 2 ns after the pull-ups are off
+Xda_n1 pdg_a x_a VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; pull-down off in 0.3 ns
+Xda_n2 pdg_a PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               ; static
+Xua_p1 ub_an ub_a VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1       ; minimum load on the latch
+Xua_n1 ub_an ub_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1             ; minimum load on the latch
+Xua_p2 ub_ab ub_an VSTORE VSTORE sg13_lv_pmos w=3u l=0.13u ng=1        ; 0.5 ns into the 40 um of predriver gates
+Xua_n2 ub_ab ub_an VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1            ; half its PMOS
 
 * BOTTOM-PLATE DRIVER A (VIN)
-* Pull-up and pull-down gates are split so that power-down turns the pull-ups
-* off (Vsg = Voc - VSTORE = 0.1 V). An on pull-up at Voc tunnels about 90 pA
-* per um of gate at ff 70C, 17 nA for the full segment.
-Xdra_p drive_a ba_b VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u ng=1   ; 8 um of gate load
-Xdra_n drive_a ba_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; half its PMOS; drives the pull-down and aux pull-down gates
-Xnsa_p1 pus_a ba_b VSTORE VSTORE sg13_lv_pmos w=6u l=0.13u ng=2   ; 56 um of gate load at about 1 ns
-Xnsa_p2 pus_a pd_n VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1   ; only switches on power-down
-Xnsa_n1 pus_a ba_b nsa_mid VSS sg13_lv_nmos w=6u l=0.13u ng=2          ; as wide as the PMOS: NMOS mobility covers the two-high stack
-Xnsa_n2 nsa_mid pd_n VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2            ; as wide as the PMOS: NMOS mobility covers the two-high stack
-Xpua_s PA pus_a VIN VIN sg13_lv_pmos w=48u l=0.13u ng=8   ; sized at ss 0C 0.55V for tau 37 ns with the small output segment
-Xpda PA drive_a VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2   ; 190 ohm at slow; 8 nA leak at Voc, ff 70C
-Xnla_p1 pul_a ba_b VSTORE VSTORE sg13_lv_pmos w=6u l=0.13u ng=1        ; either one alone lifts the wide pull-up gate, 6 um for its 162 um
-Xnla_p2 pul_a seg1_b VSTORE VSTORE sg13_lv_pmos w=6u l=0.13u ng=1      ; minimum: switches only on power-down
-Xnla_p3 pul_a pd_n VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1        ; minimum: switches only on power-down
-Xnla_n1 pul_a ba_b nla_m1 VSS sg13_lv_nmos w=9u l=0.13u ng=2   ; three in series for 144 um of gate
-Xnla_n2 nla_m1 seg1_b nla_m2 VSS sg13_lv_nmos w=9u l=0.13u ng=2        ; three-high stack, 9 um each for the wide pull-up gate
-Xnla_n3 nla_m2 pd_n VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2             ; three-high stack, 9 um each for the wide pull-up gate
-Xpua_l PA pul_a VIN VIN sg13_lv_pmos w=162u l=0.13u ng=27   ; 3.4x the small one, enabled by SEG1 for the continuous levels; 1.5x drive at ss 0C on the 40 uW level
+* Pull-up gates swing 0 to VIN from VSTORE-level inputs: the NMOS are strong,
+* the PMOS off hard, and only the off edge runs at Vsg = VIN.
+Xpsa_p pus_a ub_ab VIN VIN sg13_lv_pmos w=12u l=0.13u ng=2             ; 2 ns off edge into the 48 um gate at slow
+Xpsa_n pus_a ub_ab foot VSS sg13_lv_nmos w=1.5u l=0.13u ng=1           ; Vgs = VSTORE: 1 ns on edge
+Xwoa_p1 wide_am seg1_n VSTORE VSTORE sg13_lv_pmos w=3u l=0.13u ng=1    ; wide predriver toggles only on continuous levels
+Xwoa_p2 wide_a ub_an wide_am VSTORE sg13_lv_pmos w=3u l=0.13u ng=1     ; 0.5 ns into the wide predriver at slow
+Xwoa_n1 wide_a seg1_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; static
+Xwoa_n2 wide_a ub_an VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1            ; pull-up off edge
+Xpla_p pul_a wide_a VIN VIN sg13_lv_pmos w=24u l=0.13u ng=4            ; 3 ns off edge into the 162 um gate at slow
+Xpla_n pul_a wide_a foot VSS sg13_lv_nmos w=3u l=0.13u ng=1            ; Vgs = VSTORE: 2 ns on edge
+Xpua_s PA pus_a VIN VIN sg13_lv_pmos w=48u l=0.13u ng=8                ; sized at ss 0C 0.55V for tau 37 ns with the small output segment
+Xpua_l PA pul_a VIN VIN sg13_lv_pmos w=162u l=0.13u ng=27              ; enabled by SEG1 on continuous levels; 1.5x drive at ss 0C at 40 uW
+Xpda PA pdg_a foot VSS sg13_lv_nmos w=6u l=0.13u ng=2                  ; 190 ohm at slow; stacked on the footer in power-down
+Xkpa PA pd_n VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1                  ; parks the plate at VIN in power-down
+
+* PHASE B: SHIFTER TO VSTORE
+Xib_p bb_n BB VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1                   ; same as phase A
+Xib_n bb_n BB foot VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; same as phase A
+Xsb_1 ua_b BB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                   ; same as phase A
+Xsb_2 ub_b bb_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                 ; same as phase A
+Xsb_3 ua_b ub_b VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1           ; same as phase A
+Xsb_4 ub_b ua_b VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1           ; same as phase A
+Xxb_p x_b ua_b VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1          ; same as phase A
+Xxb_n x_b ua_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; same as phase A
+Xdb_p1 pdg_bm x_b VSTORE VSTORE sg13_lv_pmos w=1u l=0.5u ng=1          ; same as phase A
+Xdb_p2 pdg_b PD pdg_bm VSTORE sg13_lv_pmos w=1u l=0.5u ng=1            ; same as phase A
+Xdb_n1 pdg_b x_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; same as phase A
+Xdb_n2 pdg_b PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               ; same as phase A
+Xub_p1 ub_bn ub_b VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1       ; same as phase A
+Xub_n1 ub_bn ub_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1             ; same as phase A
+Xub_p2 ub_bb ub_bn VSTORE VSTORE sg13_lv_pmos w=3u l=0.13u ng=1        ; same as phase A
+Xub_n2 ub_bb ub_bn VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1            ; same as phase A
 
 * BOTTOM-PLATE DRIVER B (VIN)
-* Pull-up and pull-down gates are split so that power-down turns the pull-ups
-* off (Vsg = Voc - VSTORE = 0.1 V). An on pull-up at Voc tunnels about 90 pA
-* per um of gate at ff 70C, 17 nA for the full segment.
-Xdrb_p drive_b bb_b VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u ng=1       ; same as the A predriver
-Xdrb_n drive_b bb_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; same as the A predriver
-Xnsb_p1 pus_b bb_b VSTORE VSTORE sg13_lv_pmos w=6u l=0.13u ng=2        ; same as the A pull-up predriver
-Xnsb_p2 pus_b pd_n VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1        ; minimum: switches only on power-down
-Xnsb_n1 pus_b bb_b nsb_mid VSS sg13_lv_nmos w=6u l=0.13u ng=2          ; as wide as the PMOS: NMOS mobility covers the two-high stack
-Xnsb_n2 nsb_mid pd_n VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2            ; as wide as the PMOS: NMOS mobility covers the two-high stack
+Xpsb_p pus_b ub_bb VIN VIN sg13_lv_pmos w=12u l=0.13u ng=2             ; same as phase A
+Xpsb_n pus_b ub_bb foot VSS sg13_lv_nmos w=1.5u l=0.13u ng=1           ; same as phase A
+Xwob_p1 wide_bm seg1_n VSTORE VSTORE sg13_lv_pmos w=3u l=0.13u ng=1    ; same as the A wide pull-up predriver
+Xwob_p2 wide_b ub_bn wide_bm VSTORE sg13_lv_pmos w=3u l=0.13u ng=1     ; same as the A wide pull-up predriver
+Xwob_n1 wide_b seg1_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; same as the A wide pull-up predriver
+Xwob_n2 wide_b ub_bn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1            ; same as the A wide pull-up predriver
+Xplb_p pul_b wide_b VIN VIN sg13_lv_pmos w=24u l=0.13u ng=4            ; same as the A wide pull-up predriver
+Xplb_n pul_b wide_b foot VSS sg13_lv_nmos w=3u l=0.13u ng=1            ; same as the A wide pull-up predriver
 Xpub_s PB pus_b VIN VIN sg13_lv_pmos w=48u l=0.13u ng=8                ; same as the A small pull-up, so the phases match
-Xpdb PB drive_b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2                 ; same as the A pull-down
-Xnlb_p1 pul_b bb_b VSTORE VSTORE sg13_lv_pmos w=6u l=0.13u ng=1        ; same as the A pull-up predriver
-Xnlb_p2 pul_b seg1_b VSTORE VSTORE sg13_lv_pmos w=6u l=0.13u ng=1      ; minimum: switches only on power-down
-Xnlb_p3 pul_b pd_n VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1        ; minimum: switches only on power-down
-Xnlb_n1 pul_b bb_b nlb_m1 VSS sg13_lv_nmos w=9u l=0.13u ng=2           ; three-high stack, 9 um each for the wide pull-up gate
-Xnlb_n2 nlb_m1 seg1_b nlb_m2 VSS sg13_lv_nmos w=9u l=0.13u ng=2        ; three-high stack, 9 um each for the wide pull-up gate
-Xnlb_n3 nlb_m2 pd_n VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2             ; three-high stack, 9 um each for the wide pull-up gate
 Xpub_l PB pul_b VIN VIN sg13_lv_pmos w=162u l=0.13u ng=27              ; same as the A wide pull-up
+Xpdb PB pdg_b foot VSS sg13_lv_nmos w=6u l=0.13u ng=2                  ; same as the A pull-down
+Xkpb PB pd_n VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1                  ; same as the A plate keeper
 
 * FLYING CAPACITORS
 * 4 units of 6.24 pF a phase, under the kit's 8 pF unit limit
@@ -92,65 +107,89 @@ Xcpar_pb PB VSS cparasitic c=130f                                      ; Metal5 
 * GATE BOOST
 * Auxiliary cross-coupled doubler. Its top nodes swing VIN to 2 VIN and carry
 * only gate load, so the input switch keeps Vgs near VIN at the end of its phase.
-Xaxa_p aux_a pus_a VIN VIN sg13_lv_pmos w=8u l=0.13u ng=2   ; 1 ns edge into 170 fF at slow
-Xaxa_n aux_a drive_a VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; aux pull-down, a quarter of the aux pull-up
-Xaxb_p aux_b pus_b VIN VIN sg13_lv_pmos w=8u l=0.13u ng=2              ; same as the A aux pull-up
-Xaxb_n aux_b drive_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; aux pull-down, a quarter of the aux pull-up
-Xcba boost_a aux_a cap_cmim w=36.5u l=36.5u   ; 2 pF, 13x the input switch gate
+Xaxa_p aux_a pus_a head VIN sg13_lv_pmos w=20u l=0.25u ng=4            ; 3 ns edge into the boosted gate at slow
+Xaxa_n aux_a ub_an VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; off with the aux pull-up's on edge, so the boost never floats
+Xaxb_p aux_b pus_b head VIN sg13_lv_pmos w=20u l=0.25u ng=4            ; same as the A aux pull-up
+Xaxb_n aux_b ub_bn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; same as the A aux pull-down
+Xcba boost_a aux_a cap_cmim w=36.5u l=36.5u                            ; 2 pF, 10x the input switch gate
 Xcbb boost_b aux_b cap_cmim w=36.5u l=36.5u                            ; same as the A boost capacitor
-Xrsa boost_a boost_b VIN VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; resets the idle boost node to VIN
-Xrsb boost_b boost_a VIN VSS sg13_lv_nmos w=1u l=0.13u ng=1            ; same as the A refresh switch
-* In power-down both aux drivers are off and their plates float. The clamps
-* hold the boost nodes at ground so the input switches are hard off and no
-* node pumps above VIN.
-Xcla boost_a pd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                 ; minimum: holds a floating node in power-down
-Xclb boost_b pd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                 ; minimum: holds a floating node in power-down
+Xrsa boost_a boost_b VIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1          ; refills the idle boost node to VIN; small for its leak in power-down
+Xrsb boost_b boost_a VIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1          ; same as the A refresh switch
+* In power-down the clamps hold the boost nodes at VSS, and the aux pull-downs
+* their plates, so
+* the input switches are hard off with their sources near VSTORE.
+Xcla boost_a PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               ; static
+Xclb boost_b PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               ; static
 
 * INPUT SWITCHES
-Xina TA boost_b VIN VSS sg13_lv_nmos w=100u l=0.13u ng=20   ; 450 ohm at ss 0C with Vgs 0.55V, recharge at 10 MHz
+Xina TA boost_b VIN VSS sg13_lv_nmos w=100u l=0.13u ng=20              ; 450 ohm at ss 0C with Vgs 0.55V, recharge at 10 MHz
 Xinb TB boost_a VIN VSS sg13_lv_nmos w=100u l=0.13u ng=20              ; same as the A input switch, so the phases match
 
 * BULK SELECTORS
-Xbsa1 TA VSTORE well_a well_a sg13_lv_pmos w=2u l=0.13u ng=1           ; 2 um: carries only the well's charge
-Xbsa2 VSTORE TA well_a well_a sg13_lv_pmos w=2u l=0.13u ng=1           ; 2 um: carries only the well's charge
-Xbsb1 TB VSTORE well_b well_b sg13_lv_pmos w=2u l=0.13u ng=1           ; 2 um: carries only the well's charge
-Xbsb2 VSTORE TB well_b well_b sg13_lv_pmos w=2u l=0.13u ng=1           ; 2 um: carries only the well's charge
-Xcwa well_a VSS cap_cmim w=18.3u l=18.3u   ; 0.5 pF reservoir for the gate off level
-Xcwb well_b VSS cap_cmim w=18.3u l=18.3u                               ; same as the A well reservoir
-* In power-down the top plates sit at VSTORE, where neither selector conducts,
-* and the gate drivers' leakage would pull the wells 0.15 V below VSTORE and
-* open the output switches. The keepers hold the wells at VSTORE.
-Xkwa well_a pd_n VSTORE well_a sg13_lv_pmos w=0.3u l=0.5u ng=1   ; long, so its reverse leak into VSTORE stays small in operation
-Xkwb well_b pd_n VSTORE well_b sg13_lv_pmos w=0.3u l=0.5u ng=1         ; same as the A keeper
+Xbsa1 TA VSTORE well_a well_a sg13_lv_pmos w=2u l=0.13u ng=1           ; carries only the well's charge
+Xbsa2 VSTORE TA well_a well_a sg13_lv_pmos w=2u l=0.13u ng=1           ; carries only the well's charge
+Xbsb1 TB VSTORE well_b well_b sg13_lv_pmos w=2u l=0.13u ng=1           ; carries only the well's charge
+Xbsb2 VSTORE TB well_b well_b sg13_lv_pmos w=2u l=0.13u ng=1           ; carries only the well's charge
+Xcwa well_a VSS cap_cmim w=33u l=33u                                   ; 1.65 pF: over 20x the segment gates it switches
+Xcwb well_b VSS cap_cmim w=33u l=33u                                   ; same as the A well reservoir
+* Neither selector conducts while the top plate sits within a threshold of
+* VSTORE, so the keepers hold the wells at VSTORE and refill them after each
+* gate edge. Above VSTORE by more than a threshold, at wake, the selector wins.
+Xkwa well_a VSS VSTORE well_a sg13_lv_pmos w=2u l=0.25u ng=1           ; 600 ohm: refills a gate edge in 1 ns
+Xkwb well_b VSS VSTORE well_b sg13_lv_pmos w=2u l=0.25u ng=1           ; same as the A keeper
 
-* WINDOW LOGIC (VSTORE)
-Xgan_p ga_on GA_N VSTORE VSTORE sg13_lv_pmos w=3u l=0.13u ng=1         ; 3 um for the 9 um of NAND gates on the window
-Xgan_n ga_on GA_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1             ; half its PMOS
-Xgbn_p gb_on GB_N VSTORE VSTORE sg13_lv_pmos w=3u l=0.13u ng=1         ; 3 um for the 9 um of NAND gates on the window
-Xgbn_n gb_on GB_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1             ; half its PMOS
+* WINDOW SHIFTER A (VIN TO WELL RAIL)
+* A window opens only inside its phase, so the all-zero inputs of power-down
+* and wake keep it shut.
+Xgia_p gon_a GA_N VIN VIN sg13_lv_pmos w=2u l=0.25u ng=1               ; 1 ns into the set gate at slow
+Xgia_n gon_a GA_N foot VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; static in power-down
+Xlsa_s1 wc_a gon_a lsa_m VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; 3x the latch PMOS at slow, Vgs = VIN
+Xlsa_s2 lsa_m ub_ab VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; phase high, Vgs = VSTORE
+Xlsa_r1 wo_a GA_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1               ; closes on the window input itself
+Xlsa_r2 wo_a ub_an VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; closes when the phase ends first
+Xlsa_pc wc_a wo_a well_a well_a sg13_lv_pmos w=0.15u l=2u ng=1         ; 1.4 uA at slow
+Xlsa_po wo_a wc_a well_a well_a sg13_lv_pmos w=0.15u l=2u ng=1         ; 1.4 uA at slow
+Xlca_p wn_a wo_a well_a well_a sg13_lv_pmos w=0.5u l=0.13u ng=1        ; follows wo, whose fall is the fast closing edge
+Xlca_n wn_a wo_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1              ; minimum load on the latch
+Xlba_p win_a wn_a well_a well_a sg13_lv_pmos w=2u l=0.13u ng=1         ; drives both segment gates inputs
+Xlba_n win_a wn_a VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; closing edge
+
+* WINDOW SHIFTER B (VIN TO WELL RAIL)
+Xgib_p gon_b GB_N VIN VIN sg13_lv_pmos w=2u l=0.25u ng=1               ; same as shifter A
+Xgib_n gon_b GB_N foot VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; same as shifter A
+Xlsb_s1 wc_b gon_b lsb_m VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; same as shifter A
+Xlsb_s2 lsb_m ub_bb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; same as shifter A
+Xlsb_r1 wo_b GB_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1               ; same as shifter A
+Xlsb_r2 wo_b ub_bn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; same as shifter A
+Xlsb_pc wc_b wo_b well_b well_b sg13_lv_pmos w=0.15u l=2u ng=1         ; same as shifter A
+Xlsb_po wo_b wc_b well_b well_b sg13_lv_pmos w=0.15u l=2u ng=1         ; same as shifter A
+Xlcb_p wn_b wo_b well_b well_b sg13_lv_pmos w=0.5u l=0.13u ng=1        ; same as shifter A
+Xlcb_n wn_b wo_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1              ; same as shifter A
+Xlbb_p win_b wn_b well_b well_b sg13_lv_pmos w=2u l=0.13u ng=1         ; same as shifter A
+Xlbb_n win_b wn_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; same as shifter A
 
 * OUTPUT GATE DRIVERS (WELL RAIL)
 * NAND from the bulk-selector node, so an off switch has its gate at max(top, VSTORE)
-Xgsa_p1 gate_a0 ga_on well_a well_a sg13_lv_pmos w=1u l=0.13u ng=1     ; small-segment NAND pull-up, 1 um for the 8 um switch gate
-Xgsa_p2 gate_a0 seg0_b well_a well_a sg13_lv_pmos w=1u l=0.13u ng=1    ; small-segment NAND pull-up, 1 um for the 8 um switch gate
-Xgsa_n1 gate_a0 ga_on gsa_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1       ; twice the PMOS for the two-high stack
-Xgsa_n2 gsa_mid seg0_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1          ; twice the PMOS for the two-high stack
-Xgla_p1 gate_a1 ga_on well_a well_a sg13_lv_pmos w=2u l=0.13u ng=1     ; large-segment NAND, twice the small one for the 24 um switch
-Xgla_p2 gate_a1 seg1_b well_a well_a sg13_lv_pmos w=2u l=0.13u ng=1    ; large-segment NAND, twice the small one for the 24 um switch
-Xgla_n1 gate_a1 ga_on gla_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1       ; twice the PMOS for the two-high stack
-Xgla_n2 gla_mid seg1_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          ; twice the PMOS for the two-high stack
-Xgsb_p1 gate_b0 gb_on well_b well_b sg13_lv_pmos w=1u l=0.13u ng=1     ; small-segment NAND pull-up, 1 um for the 8 um switch gate
-Xgsb_p2 gate_b0 seg0_b well_b well_b sg13_lv_pmos w=1u l=0.13u ng=1    ; small-segment NAND pull-up, 1 um for the 8 um switch gate
-Xgsb_n1 gate_b0 gb_on gsb_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1       ; twice the PMOS for the two-high stack
-Xgsb_n2 gsb_mid seg0_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1          ; twice the PMOS for the two-high stack
-Xglb_p1 gate_b1 gb_on well_b well_b sg13_lv_pmos w=2u l=0.13u ng=1     ; large-segment NAND, twice the small one for the 24 um switch
-Xglb_p2 gate_b1 seg1_b well_b well_b sg13_lv_pmos w=2u l=0.13u ng=1    ; large-segment NAND, twice the small one for the 24 um switch
-Xglb_n1 gate_b1 gb_on glb_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1       ; twice the PMOS for the two-high stack
-Xglb_n2 glb_mid seg1_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          ; twice the PMOS for the two-high stack
+Xgsa_p1 gate_a0 win_a well_a well_a sg13_lv_pmos w=1u l=0.13u ng=1     ; small-segment NAND pull-up, 1 um for the 8 um switch gate
+Xgsa_p2 gate_a0 SEG0 well_a well_a sg13_lv_pmos w=0.5u l=0.13u ng=1    ; static
+Xgsa_n1 gate_a0 win_a gsa_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1       ; twice the PMOS for the two-high stack
+Xgsa_n2 gsa_mid SEG0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; twice the PMOS for the two-high stack
+Xgla_p1 gate_a1 win_a well_a well_a sg13_lv_pmos w=3u l=0.13u ng=1     ; large-segment NAND, 3x the small one for the 24 um switch
+Xgla_p2 gate_a1 SEG1 well_a well_a sg13_lv_pmos w=0.5u l=0.13u ng=1    ; static
+Xgla_n1 gate_a1 win_a gla_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1       ; twice the PMOS for the two-high stack
+Xgla_n2 gla_mid SEG1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1            ; twice the PMOS for the two-high stack
+Xgsb_p1 gate_b0 win_b well_b well_b sg13_lv_pmos w=1u l=0.13u ng=1     ; same as the A small-segment NAND
+Xgsb_p2 gate_b0 SEG0 well_b well_b sg13_lv_pmos w=0.5u l=0.13u ng=1    ; same as the A small-segment NAND
+Xgsb_n1 gate_b0 win_b gsb_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1       ; same as the A small-segment NAND
+Xgsb_n2 gsb_mid SEG0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; same as the A small-segment NAND
+Xglb_p1 gate_b1 win_b well_b well_b sg13_lv_pmos w=3u l=0.13u ng=1     ; same as the A large-segment NAND
+Xglb_p2 gate_b1 SEG1 well_b well_b sg13_lv_pmos w=0.5u l=0.13u ng=1    ; same as the A large-segment NAND
+Xglb_n1 gate_b1 win_b glb_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1       ; same as the A large-segment NAND
+Xglb_n2 glb_mid SEG1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1            ; same as the A large-segment NAND
 
 * OUTPUT SWITCHES
-Xoa0 VSTORE gate_a0 TA well_a sg13_lv_pmos w=8u l=0.13u ng=2   ; small segment, 350 ohm at ss 0C
-Xoa1 VSTORE gate_a1 TA well_a sg13_lv_pmos w=24u l=0.13u ng=6   ; large segment, 3x the small
+Xoa0 VSTORE gate_a0 TA well_a sg13_lv_pmos w=8u l=0.13u ng=2           ; small segment, 350 ohm at ss 0C
+Xoa1 VSTORE gate_a1 TA well_a sg13_lv_pmos w=24u l=0.13u ng=6          ; large segment, 3x the small
 Xob0 VSTORE gate_b0 TB well_b sg13_lv_pmos w=8u l=0.13u ng=2           ; same as the A small segment
 Xob1 VSTORE gate_b1 TB well_b sg13_lv_pmos w=24u l=0.13u ng=6          ; same as the A large segment
 

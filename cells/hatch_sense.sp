@@ -1,51 +1,73 @@
-* hatch_sense
-.subckt hatch_sense VDD VSS VIN SEN SCLK CMP
+.subckt hatch_sense VDD VSTORE VSS VIN SEN SCLK CMP
 
-* ENABLE
-XSENINV SEN_N SEN VDD VSS sg13g2_inv_1
+* SAMPLE WINDOW
+* The divider conducts from SEN's rise to SCLK's rise only. DONE_N falls at SCLK and is
+* set again while SEN is low, so the tap is restored in the period before the decision,
+* floats through it and gets its kick charge back at precharge.
+XDONEP DONE DONE_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1          ; DONE follows DONE_N fast
+XDONEN DONE DONE_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XKEEPP DONE_N DONE VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1            ; weak keeper, overdriven by set and clear
+XKEEPN DONE_N DONE VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1            ; the clear is a PMOS at Vsg 0.55 V, ss 0 C
+XSET DONE_N SCLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1            ; SCLK ends the window
+XCLEAR DONE_N SEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1             ; rearms while SEN is low
+
+* WINDOW SHIFTER
+* NAND on VSTORE of two VCTL-level inputs: with VCTL cut every input reads 0, so the
+* divider is off in power-down. A VCTL-level high leaves its pull-ups at Vsg = VSTORE - VCTL
+* while the window is open; thick-oxide devices carry 1 nA there at typical, lv ones 50.
+XNANDP1 OPEN_N SEN VSTORE VSTORE sg13_hv_pmos w=0.3u l=2u ng=1       ; 0.3 uA at Vsg 1.0 V, slow
+XNANDP2 OPEN_N DONE_N VSTORE VSTORE sg13_hv_pmos w=0.3u l=2u ng=1
+XNANDN1 OPEN_N SEN STACK VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; Vgs = VCTL, 0.55 V at slow
+XNANDN2 STACK DONE_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOPENP OPEN OPEN_N VSTORE VSTORE sg13_lv_pmos w=0.15u l=0.5u ng=1    ; weak, bounds crowbar on the slow closing edge
+XOPENN OPEN OPEN_N VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 
 * DIVIDER
-* Switched at both ends, so the chain draws nothing between decisions.
-* The chain's own capacitance collapses to its mean while open, so SEN must
-* stay on a period before SCLK to settle and a period after it to undo the
-* precharge kick. Ratio 6/11 = 0.5455 from eleven equal units.
-XSWTOP TOP SEN_N VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1       ; long L for hold leakage, Ron under 0.1 % of the chain
-XSWBOT BOT SEN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1         ; matches the top switch
-XRU1 TOP U1 VSS rhigh w=0.5u l=136u                            ; unit 0.4 Mohm, settles in one 100 ns period
-XRU2 U1 U2 VSS rhigh w=0.5u l=136u
-XRU3 U2 U3 VSS rhigh w=0.5u l=136u
-XRU4 U3 U4 VSS rhigh w=0.5u l=136u
-XRU5 U4 TAP VSS rhigh w=0.5u l=136u
-XRL1 TAP L1 VSS rhigh w=0.5u l=136u
-XRL2 L1 L2 VSS rhigh w=0.5u l=136u
-XRL3 L2 L3 VSS rhigh w=0.5u l=136u
-XRL4 L3 L4 VSS rhigh w=0.5u l=136u
-XRL5 L4 L5 VSS rhigh w=0.5u l=136u
-XRL6 L5 BOT VSS rhigh w=0.5u l=136u
-XCTAP TAP VSS cap_cmim w=20u l=20u                             ; 0.6 pF, twelve times the pair Cgs: kickback under 5 mV at fast
+* Rhigh serpentines of equal 136 um segments: 5 above the tap, 5 below, 1 below the bottom
+* switch, ratio 6/11. The switches cut the chain so that the floating part is symmetric
+* about the tap: its own capacitance then collapses to the tap voltage, not to VSTORE/2.
+XSWTOP TOP OPEN_N VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u ng=1      ; 25 kohm at slow, 80 pA off at fast; small for its channel charge
+XRUP TOP TAP VSS rhigh w=0.5u l=136u b=4                             ; 5 segments, 2.2 Mohm, 4.8 Mohm chain
+XRDOWN TAP LOW VSS rhigh w=0.5u l=136u b=4                           ; 5 segments
+XSWBOT LOW OPEN LOWEND VSS sg13_hv_nmos w=1u l=0.45u ng=1            ; thick oxide: 4 pA off at fast, lv leaks 2 nA
+XRBOTTOM LOWEND VSS VSS rhigh w=0.5u l=136.54u                       ; one segment plus the others' bend share
+XCTAP TAP VSS cap_cmim w=26u l=26u                                   ; 1 pF, kick 15 mV common mode
 
 * INPUT
-* The VIN side copies the tap's Thevenin R and C, so kickback is common mode.
-XRI1 VIN I1 VSS rhigh w=0.5u l=136u                            ; 3 units for the tap's 2.73
-XRI2 I1 I2 VSS rhigh w=0.5u l=136u
-XRI3 I2 INP VSS rhigh w=0.5u l=136u
-XCINP INP VSS cap_cmim w=20u l=20u                             ; same as the tap
+* The VIN side copies the tap's capacitance, so the gate-charge kick is common mode while
+* both float through the decision.
+XRIN VIN INP VSS rhigh w=0.5u l=136u b=10                            ; 4.8 Mohm, 5 us: 10 % recovery within a 2 MHz decision
+XCINP INP VSS cap_cmim w=26u l=26u
 
 * STRONGARM
-XTAIL TAIL SCLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2         ; low drop at ss 0C, 0.55 V common mode
-XIN1 X1 INP TAIL VSS sg13_lv_nmos w=4u l=1u ng=2               ; 4 um2, 2.8 mV sigma of the pair, kickback halved
+XTAIL TAIL SCLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; switch, Vgs = VCTL
+XIN1 X1 INP TAIL VSS sg13_lv_nmos w=4u l=1u ng=2                     ; 4 um2 for matching; 15 fC of channel charge
 XIN2 X2 TAP TAIL VSS sg13_lv_nmos w=4u l=1u ng=2
-XLN1 OUTA OUTB X1 VSS sg13_lv_nmos w=1u l=0.5u ng=1            ; latch offset divided by pair gain
+XLN1 OUTA OUTB X1 VSS sg13_lv_nmos w=1u l=0.5u ng=1                  ; latch offset divided by pair gain
 XLN2 OUTB OUTA X2 VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XLP1 OUTA OUTB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 XLP2 OUTB OUTA VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPRA OUTA SCLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1        ; precharge, settles in T/2 at 10 MHz
-XPRB OUTB SCLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPR1 X1 SCLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPR2 X2 SCLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* The precharge devices are long: at l = 0.13 um their mismatched current at Vsg = 0
+* against the weak-inversion evaluation gave 20 mV of offset sigma, at l = 2 um 3.5 mV.
+XPRA OUTA SCLK VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1                 ; precharges in 45 ns at slow
+XPRB OUTB SCLK VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XPR1 X1 SCLK VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1                   ; clears the pair's memory
+XPR2 X2 SCLK VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
-* RESULT LATCH
-* OUTA falls when VIN is above the tap, which sets CMP.
-XSETA CMP OUTA CMP_N VDD VSS sg13g2_nand2_1
-XSETB CMP_N OUTB CMP VDD VSS sg13g2_nand2_1
+* DECISION PULSES
+* OUTA falls when VIN is above the tap.
+XUPP UP OUTA VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XUPN UP OUTA VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDOWNP DOWN OUTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1             ; equal load on OUTB
+XDOWNN DOWN OUTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* RESULT LATCH AND SHIFTER
+* Ratioed latch on VSTORE: a VCTL-level pulse (0.55 V at slow) overdrives its long pull-ups.
+* It changes only when the result does, and holds through power-down.
+XSETCMP CMP_N UP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; 3 uA at Vgs 0.55 V, ss 0 C
+XRESETCMP CMP DOWN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCMPP CMP CMP_N VSTORE VSTORE sg13_lv_pmos w=0.15u l=8u ng=1          ; 0.4 uA at Vsg 1.0 V, an eighth of the set
+XCMPN CMP CMP_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XCMPNP CMP_N CMP VSTORE VSTORE sg13_lv_pmos w=0.15u l=8u ng=1
+XCMPNN CMP_N CMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends hatch_sense

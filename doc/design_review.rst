@@ -1,37 +1,235 @@
 Design review
 =============
 
-The plan's first review is kept in the project's review table (docs/review.md), finding by
-finding. The table below holds the cases of the second review of the plan, each worked
-through on the circuit or its benches.
+This is the one review table of HATCH. It holds the findings of the plan's first review (R1 to
+R14), the cases of the second review of the plan (C1, C2), the findings on the plan as amended
+after the first transistor cut (S1 to S5), and the faults that the first cut's own runs showed
+(F1 to F7). Each row gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. Figures are in the README's results table, with the run that
+made them.
+
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 6 30 8 30 26
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - A storage node that sags under a load sized for the expected output lowers
-       2 VIN - VSTORE, so the search holds VIN at its pair with fewer periods and a converter
-       below 50 % reports above it (pce10, typical: 46.7 % true, 57.5 % reported).
-     - High: a PCE row passes on a wrong figure.
-     - The measured run resizes the load from the output power of the searched level and
-       precharges storage again. No PCE figure is printed unless the mean VSTORE is within
-       3 mV and the mean VIN within 5 mV of their pair over the measured periods; a refused
-       figure makes the bench exit non-zero.
-     - hatch/pcebench.py; tests/test_measure.py (held node away from its pair refused);
-       vstore_mv, r_load_kohm and drift_mv printed by every PCE bench.
-   * - A descent that overshoots by multi-level steps climbs back with enough CMP = 1
-       decisions in a row to trigger the fast attack, so a constant source makes the loop jump
-       to the top level again and again; a short loop record can still pass.
-     - High: the loop never settles and the row can miss it.
-     - The fast-attack count must exceed the largest descent step times one plus the decision
-       latency, plus that latency (asserted in rtl/hatch_ctrl.sv: 10 against a descent of 2
-       and a latency of up to 2 extra SCK periods). The behavioural loop bench with the count
-       at 6 and a latency of 2 jumped to the top level every 26 sense periods; with 10 it
-       holds. The loop bench's figure needs 20 sense periods after the input first reaches
-       its band and counts the fast attacks that follow.
-     - tests/ctrl/loop_tb.sv at latencies 0, 1, 2 (tests/test_ctrl.py); loop.attacks and
-       tests/test_loopfigure.py.
+   * - R1
+     - Controller clock power at the CLK rate would cost 9 to 15 PCE points and no figure
+       would show it.
+     - High
+     - hatch_ctrl runs on SCK = CLK/16 (CLK/4 while acquiring) from the transistor prescaler in
+       hatch_clkgen, so the prescaler's power is in every PCE run and in ctlpower.
+     - ctlpower; the controller's own power at the SCK rate waits for the stock-flow script
+       (signoff/pending: ctrl_flow).
+   * - R2
+     - A discontinuous 10 uW level runs at f/eta, so a plain control-power deck measures at the
+       wrong code.
+     - High
+     - ctlpower predicts the held level itself from block runs at its corner; pce10 prints eta
+       and f.
+     - ctlpower and pce10.
+   * - R3
+     - VIN-side switches near threshold at slow, so no code holds VIN.
+     - High
+     - Input-switch gates boosted by an auxiliary cross-coupled doubler; bottom-plate pull-ups
+       sized at ss, 0 C, 0.55 V.
+     - overdrive at slow (input_switch_overdrive, recharge_shortfall, drive_margin); pce10 and
+       loop at slow.
+   * - R4
+     - Plate parasitics cost about 3 points per 1 % of C_fly.
+     - Medium
+     - Top plate at most 1 %, bottom at most 1.5 % of C_fly, estimated in the schematic.
+     - noload (top_plate_parasitic, bottom_plate_parasitic); extracted values wait for the
+       drawn hatch_pwr (signoff/pending: drawn_hatch_pwr).
+   * - R5
+     - Power-down leakage through the wide pull-up and from VIN to VSTORE.
+     - High
+     - hatch_pwr parks both bottom plates at VIN from its own PD input, output switches off at
+       their bulk-selector node.
+     - pdleak at fast with Cin at Voc; pwrleak for the stage alone.
+   * - R6
+     - Wake from Voc puts up to 2.6 V on an output-switch gate oxide.
+     - High
+     - Wake at the top level; stress bench at 1.5 V.
+     - Stress bench at the fast corner, not built yet (signoff/pending: stress).
+   * - R7
+     - A delay line that tracks only VSN/VSP shrinks the window at low codes if the ring has
+       code-dependent loads.
+     - Medium
+     - Exponential code law in the starving current only; nothing code-dependent in the ring.
+     - osc (osc_low, osc_high) and window (window_fraction) at FC 0, 32 and 63.
+   * - R8
+     - A harness resistor of rhigh moves the available power with the resistor corner.
+     - High
+     - Ideal Thevenin fixture and load; Cin and bank are cap_cmim.
+     - p_avail_uw printed by every PCE bench.
+   * - R9
+     - Phase polarity at the power stage unstated; a wrong polarity shorts storage to the input.
+     - High
+     - Truth table at the switch terminals; non-inverting VIN-domain drivers.
+     - phases (phase_violations at the plates and gates of hatch_pwr); reverse (reverse_charge).
+   * - R10
+     - PCE at the macro's VSTORE pin missed the control blocks' energy.
+     - High
+     - PCE at the storage bank terminal; PCE benches run the top with FORCE and LVL.
+     - tests/test_measure.py control-draw case; PCE benches on cells/hatch.sp.
+   * - R11
+     - A gated divider restarting from a rail costs power and kickback.
+     - Medium
+     - Divider switched at both ends with a held tap; matched series R and C on the VIN input.
+     - sense (sense_trip over 16 samples a corner, sense_kickback, sense_power).
+   * - R12
+     - A wrapping level register or a low reset level never settles.
+     - High
+     - Saturating counter, reset to the top level, acquisition by halving.
+     - tests/ctrl/loop_tb.sv (CMP held at 1 and at 0 for twice the level count) through
+       tests/test_ctrl.py; loop.
+   * - R13
+     - Power-down benches from the wrong start read before the leak path opens.
+     - Medium
+     - pdleak, wake and loop start Cin at Voc and take their operating point in power-down;
+       biasstart refers to the designed band; wake prints nothing if bias or packet is missing.
+     - pdleak, wake, biasstart decks; tests/test_wakefigure.py.
+   * - R14
+     - CI time did not add up.
+     - Medium
+     - PCE benches predict the level from block runs and run the top once (a second run only to
+       correct the level); the CI counted in clock periods of the top.
+     - CI wall time printed by .ci/run; CPU per period printed by every PCE bench.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A storage node that sags under a load sized for the expected output lowers
+       2 VIN - VSTORE, so the level that holds VIN converts less, and a converter below 50 %
+       reports above it (pce10, typical: 46.7 % true, 57.5 % reported).
+     - High
+     - No PCE figure is printed unless the mean VSTORE is within 3 mV and the mean VIN within
+       5 mV of their pair over the measured periods; the bank is 10 nF, so a load 20 % off
+       moves it less than that over the run; a refused figure makes the bench exit non-zero.
+     - hatch/pcebench.py; tests/test_measure.py; vstore_mv and drift_mv printed by every PCE
+       bench.
+   * - C2
+     - A descent that overshoots by multi-level steps climbs back with enough CMP = 1 decisions
+       in a row to trigger the fast attack, so a constant source makes the loop jump to the top
+       level again and again.
+     - High
+     - Multi-level descent replaced by acquisition by halving with the attack counter masked;
+       ATTACK (12) exceeds the acquisition error plus latency (asserted in rtl/hatch_ctrl.sv).
+     - tests/ctrl/loop_tb.sv over every target at 100, 60 and 40 % settling per decision;
+       loop_attacks (ctrl_tb.attacks).
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In power-down with VCTL cut, no clock generator output can be high, so the plates fall
+       and the wide pull-ups conduct; a header gated at VSTORE level sits at Vsg = +0.1 V.
+     - High
+     - hatch_pwr takes PD and forces its park state; the header in hatch_bias has its gate at
+       VIN in power-down from an inverter supplied by VIN; VCTL is clamped to VSS.
+     - pdleak at fast with Cin at Voc, VCTL unforced; pwrleak; biasstart (iin_pd_na).
+   * - S2
+     - The output switches' gate rail floats near VSTORE, so a closing window leaves the switch
+       not fully off as BA falls and storage charge flows back.
+     - High
+     - Gate-rail reservoir or off level from VSTORE, in hatch_pwr.
+     - reverse (reverse_charge and the printed gate level at BA's falling edge).
+   * - S3
+     - SEN at VCTL level cannot turn off the divider's VSTORE-side PMOS; hatch_clkgen had no
+       VSTORE port for its SCK shifter.
+     - High
+     - SEN and CMP level-shifted inside hatch_sense; hatch_clkgen has a VSTORE port for SCK.
+     - sense (sense_trip, sense_power).
+   * - S4
+     - Halving toward a level near the top gives five ones in a row, so a short attack count
+       jumps back to the top forever.
+     - High
+     - Attack counter masked while halving steps remain.
+     - tests/ctrl/loop_tb.sv with CMP = (level < target) over every target.
+   * - S5
+     - 8 s of CPU per period is not reached by removing the kit cells alone.
+     - High
+     - Cost per period measured on the top without kit cells; prescaler divides by 4 while
+       acquiring; PCE runs start at the pair.
+     - cpu_s_per_period printed by every PCE bench; CI wall time.
+
+Findings of the first transistor cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Oscillator and clock generator drew 775 nW per MHz at 1.1 V against 120, a third of it
+       crowbar behind starved ramps.
+     - High
+     - Control path on VCTL from VIN; hand-written per-period logic; edges squared without
+       crowbar.
+     - osc (p_nw_per_mhz); ctlpower (control_power).
+   * - F2
+     - Bottom-plate pull-up predrivers charged the pull-up gates from VSTORE, about 0.3 pC of
+       storage charge per edge.
+     - Medium
+     - Pull-up predrivers on VIN.
+     - reverse; overdrive at slow (drive_margin).
+   * - F3
+     - FC 63 gave 85 MHz at fast against 21.6 at typical while the bias only doubled; FC 0 gave
+       no edge within 100 us at slow.
+     - High
+     - See doc/failures.md (oscillator).
+     - osc (osc_low, osc_high, osc_first_edge) at every corner.
+   * - F4
+     - The whole top took 45 s of CPU per clock period, so no whole-circuit row had a figure.
+     - High
+     - Kit cells removed from the clock generator, fewer devices, no tiny regenerative nodes.
+     - cpu_s_per_period of the PCE benches; README cost table.
+   * - F5
+     - Storage delivered up to 0.48 mA into the macro within 6 ns of PD release.
+     - Medium
+     - See doc/failures.md (wake).
+     - pwrleak (i_release_ua); wake.
+   * - F6
+     - The sensor's tap sat at 0.536 against 0.5455 and the held tap moved 22 to 32 mV at a
+       decision; the sensor drew 58 nW against 30.
+     - High
+     - See doc/failures.md (sensor).
+     - sense (sense_trip, sense_kickback, sense_power).
+   * - F7
+     - The controller's record for the closed loop was too long for a whole-circuit run.
+     - High
+     - Acquisition by halving at CLK/4 after waiting at the top level for VIN to fall below its
+       pair; the loop figure is taken over the last 4 sense periods.
+     - loop (loop_typical, loop); tests/ctrl/loop_tb.sv.

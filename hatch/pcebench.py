@@ -61,10 +61,11 @@ OSC_DECK = """\
 * oscillator law at FC {code}
 .include {header}
 .include {netlist}
+.option chgtol=1e-16
 Vin vin 0 {vdd}
 Vstore vstore 0 {vstore}
 Vpd pd_drive 0 pwl(0 {vstore} 0.1u {vstore} 0.11u 0)
-Xpd pd pd_drive vstore 0 sg13g2_buf_1
+Rpd pd_drive pd 1k
 Xbias vstore vin 0 pd ib 0 vctl hatch_bias
 Xosc vctl 0 pd ib {code_pins} clk vsn vsp hatch_osc
 {code_sources}
@@ -79,6 +80,7 @@ PWR_DECK = """\
 * power stage at {frequency_mhz:.4g} MHz, input and storage at their pair
 .include {header}
 .include {netlist}
+.option chgtol=1e-16
 Vin vin_source 0 {vdd}
 Vin_meter vin_source vin 0
 Vstore vstore 0 {vstore}
