@@ -1,20 +1,20 @@
-hatch_osc frequency at codes 63, 32 and 0, power and first edge
+hatch_osc frequency at FC 63, 32 and 0 and first edge, loaded as by hatch_clkgen
 
-* The kit's buffers stop with 'timestep too small' at the default charge tolerance at the
-* fast corner (docs/failures.md); chgtol=1e-16 keeps the run going.
+* NUMERICS
 .option chgtol=1e-16
 
 * CODE
 .param b5=1 b4=1 b3=1 b2=1 b1=1 b0=1
 
 * SUPPLIES
-VDD vdd 0 {vstore}
-VOSC vosc 0 {vstore}
-* own supply to read the oscillator's current, IB included
+* VIN feeds VCTL through the bias block's header
+VIN vin 0 {vdd}
+VST vst 0 {vstore}
 
-* POWER-DOWN RELEASE AT 0.2 US
-VPD pd_in 0 pwl(0 {vstore} 0.2u {vstore} 0.21u 0)
-XBPD pd pd_in vdd 0 sg13g2_buf_1
+* BIAS RUNNING FROM THE START (ITS PD TIED LOW), OSCILLATOR RELEASED AT 12 US
+
+VPD pd_in 0 pwl(0 {vstore} 12u {vstore} 12.01u 0)
+XBPD pd pd_in vst 0 sg13g2_buf_1
 
 * CODE INPUTS
 VF5 f5_in 0 {b5*vstore}
@@ -23,75 +23,87 @@ VF3 f3_in 0 {b3*vstore}
 VF2 f2_in 0 {b2*vstore}
 VF1 f1_in 0 {b1*vstore}
 VF0 f0_in 0 {b0*vstore}
-XBF5 fc5 f5_in vdd 0 sg13g2_buf_1
-XBF4 fc4 f4_in vdd 0 sg13g2_buf_1
-XBF3 fc3 f3_in vdd 0 sg13g2_buf_1
-XBF2 fc2 f2_in vdd 0 sg13g2_buf_1
-XBF1 fc1 f1_in vdd 0 sg13g2_buf_1
-XBF0 fc0 f0_in vdd 0 sg13g2_buf_1
+XBF5 fc5 f5_in vst 0 sg13g2_buf_1
+XBF4 fc4 f4_in vst 0 sg13g2_buf_1
+XBF3 fc3 f3_in vst 0 sg13g2_buf_1
+XBF2 fc2 f2_in vst 0 sg13g2_buf_1
+XBF1 fc1 f1_in vst 0 sg13g2_buf_1
+XBF0 fc0 f0_in vst 0 sg13g2_buf_1
 
 * BLOCKS
-XBIAS vdd 0 pd ib 0 hatch_bias
-XOSC vosc 0 pd ib fc5 fc4 fc3 fc2 fc1 fc0 clk vsn vsp hatch_osc
+XBIAS vst vin 0 0 ib 0 vctl hatch_bias
+XOSC vctl 0 pd ib fc5 fc4 fc3 fc2 fc1 fc0 clk vsn vsp hatch_osc
 
 * LOADS
-XL1 clkb clk vdd 0 sg13g2_inv_1
-XL2 clkc clk vdd 0 sg13g2_inv_1
-XCN vsn 0 cparasitic c=40f
-XCP vsp 0 cparasitic c=80f
-* gates of an eight-stage delay line
+* hatch_clkgen's inputs: about 10 fF of gates on CLK and 150 fF of starving
+* gates on VSP, plus the wires; its power is measured in the phases bench
+XLCLK clk 0 cparasitic c=15f
+XLVSP vsp 0 cparasitic c=160f
+XLVSN vsn 0 cparasitic c=10f
 
-.save v(clk) i(VOSC) v(vdd)
+.save v(clk) v(vctl)
 
 .control
-* CODE 63, AND FIRST EDGE
-tran 0.5n 5u
-let th = 0.5 * v(vdd)[0]
-set thv = "$&th"
-meas tran e63 when v(clk) = $thv rise=1 from=0.2u
-let t_first_us = (e63 - 0.2u) * 1e6
+* figures pass between runs as control variables: each tran starts a new plot
+let k = 0
+while k < 3
+  if k = 1
+    alterparam b4=0
+    alterparam b3=0
+    alterparam b2=0
+    alterparam b1=0
+    alterparam b0=0
+    reset
+  end
+  if k = 2
+    alterparam b5=0
+    reset
+  end
+  * FC 63 runs 3 us past the release; the later codes run about 12 periods,
+  * sized from the FC 63 frequency at this corner and the code law's ratios
+  if k = 0
+    tran 2n 15u
+  end
+  if k = 1
+    let ts = 12u + 12 * 8 / $f63s
+    let tstep = (ts - 12u) / 1500
+    tran $&tstep $&ts
+  end
+  if k = 2
+    let ts = 20u + 6 * 300 / $f63s
+    let tstep = (ts - 12u) / 1500
+    tran $&tstep $&ts
+  end
+  let vh = 0.5 * v(vctl)[length(v(vctl)) - 1]
+  meas tran e1 when v(clk) = $&vh rise=1 from=12u
+  let tf = (e1 - 12u) * 1e6
+  set tf$&k = "$&tf"
+  if k = 0
+    meas tran a when v(clk) = $&vh rise=2 from=12u
+    meas tran b when v(clk) = $&vh rise=12 from=12u
+    let f63 = 10 / (b - a)
+    set f63s = "$&f63"
+    let f63_mhz = f63 / 1e6
+    echo "f63_mhz = $&f63_mhz"
+  end
+  if k = 1
+    meas tran a when v(clk) = $&vh rise=2 from=12u
+    meas tran b when v(clk) = $&vh rise=10 from=12u
+    let f32_mhz = 8 / (b - a) / 1e6
+    echo "f32_mhz = $&f32_mhz"
+  end
+  if k = 2
+    meas tran a when v(clk) = $&vh rise=2 from=12u
+    meas tran b when v(clk) = $&vh rise=4 from=12u
+    let f0 = 2 / (b - a)
+    let f0_mhz = f0 / 1e6
+    echo "f0_mhz = $&f0_mhz"
+    let range = $f63s / f0
+    echo "range = $&range"
+  end
+  let k = k + 1
+end
+let t_first_us = max(max($tf0, $tf1), $tf2)
 echo "t_first_us = $&t_first_us"
-meas tran a63 when v(clk) = $thv rise=1 from=3u
-meas tran b63 when v(clk) = $thv rise=21 from=3u
-let f63_mhz = 20 / (b63 - a63) / 1e6
-echo "f63_mhz = $&f63_mhz"
-set f63v = "$&f63_mhz"
-
-* CODE 32, POWER AND DUTY
-alterparam b4=0
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-reset
-* five edges in 14 us: down to 0.3 MHz at the slow corner
-tran 2n 20u
-meas tran a32 when v(clk) = $thv rise=1 from=6u
-meas tran b32 when v(clk) = $thv rise=5 from=6u
-meas tran h32 when v(clk) = $thv fall=1 from=$&a32
-let f32_mhz = 4 / (b32 - a32) / 1e6
-echo "f32_mhz = $&f32_mhz"
-meas tran i32 avg i(VOSC) from=$&a32 to=b32
-let p_nw = -i32 * 2 * $thv * 1e9
-let p_nw_per_mhz = p_nw / f32_mhz
-echo "p_nw = $&p_nw"
-echo "p_nw_per_mhz = $&p_nw_per_mhz"
-let duty_pct = 100 * (h32 - a32) * f32_mhz * 1e6
-echo "duty_pct = $&duty_pct"
-
-* CODE 0
-alterparam b5=0
-reset
-tran 10n 100u
-meas tran e0 when v(clk) = $thv rise=1 from=0.2u
-let t_first0_us = (e0 - 0.2u) * 1e6
-echo "t_first0_us = $&t_first0_us"
-meas tran a0 when v(clk) = $thv rise=1 from=55u
-meas tran b0 when v(clk) = $thv rise=3 from=55u
-let f0_mhz = 2 / (b0 - a0) / 1e6
-echo "f0_mhz = $&f0_mhz"
-
-let range = $f63v / f0_mhz
-echo "range = $&range"
 .endc
 .end

@@ -1,143 +1,123 @@
-hatch_clkgen phase truth table, guards and power, windowed and continuous
+hatch_clkgen phase truth table at the power stage's switch terminals, power-down state and control power
 
 * NUMERICS
-* The ring and the delay cells run on a few nA, so currents are resolved below the default abstol.
-.option abstol=1e-13 vntol=1e-7 chgtol=1e-17
+.option chgtol=1e-16
 
 * SUPPLIES
-* The clock generator has its own supply so that its power reads alone.
-VCTL vctl 0 {vstore}
-VCK vck 0 {vstore}
-
-* POWER-DOWN
-* Released at 0.2 us; asserted again by the sequence counter at its count 3.
-VPD pd_in 0 pwl(0 {vstore} 0.2u {vstore} 0.21u 0)
-XBPD pd0 pd_in vctl 0 sg13g2_buf_1
-XPD0N pd0_n pd0 vctl 0 sg13g2_inv_1
-XPDOR pd pd0 last vctl 0 sg13g2_or2_1
-
-* FREQUENCY CODE 32
-XHI fhi vctl 0 sg13g2_tiehi
-XLO flo vctl 0 sg13g2_tielo
+* The oscillator and clock generator run from their own VCTL source at {vdd}, and
+* the clock generator's VSTORE pin from its own source, so the control path's
+* power reads alone; the bias block's header is left unloaded.
+VIN vin 0 {vdd}
+VST vst 0 {vstore}
+VCTL vctl 0 {vdd}
+VSTC vstc 0 {vstore}
 
 * SEQUENCE
-* Counts SCK rises as the controller does. Count 1 asks for WC 11, count 2 for continuous,
-* count 3 for power-down, so the clock generator runs continuous for 16 periods,
-* windowed for 16, continuous again, then parks.
-XS0 c0 c0_n sck c0_n pd0_n vctl 0 sg13g2_dfrbp_1
-XS1 c1 c1_n c0_n c1_n pd0_n vctl 0 sg13g2_dfrbp_1
-XWC wc c1 c0 vctl 0 sg13g2_nor2b_1
-XLAST last c0 c1 vctl 0 sg13g2_and2_1
+* Released at 0.5 us. Counts SCK rises as the controller does, with the prescaler
+* at /4: continuous on the full segment, then window 11 on the small segment,
+* continuous again, then power-down, four clock periods each.
+VPD pd_in 0 pwl(0 {vstore} 0.5u {vstore} 0.51u 0)
+XBPD pd0 pd_in vst 0 sg13g2_buf_1
+XPD0N pd0_n pd0 vst 0 sg13g2_inv_1
+XS0 c0 c0_n sck c0_n pd0_n vst 0 sg13g2_dfrbp_1
+XS1 c1 c1_n c0_n c1_n pd0_n vst 0 sg13g2_dfrbp_1
+XWC wc c1 c0 vst 0 sg13g2_nor2b_1
+XSEG seg1 wc vst 0 sg13g2_inv_1
+XLAST last c0 c1 vst 0 sg13g2_and2_1
+XPDOR pd pd0 last vst 0 sg13g2_or2_1
+
+* CODES
+* FC 32, about 2 MHz at typical; small segment always on, large one when continuous
+XHI fhi vst 0 sg13g2_tiehi
+XLO flo vst 0 sg13g2_tielo
 
 * BLOCKS
-XBIAS vctl 0 pd ib 0 hatch_bias
+XBIAS vst vin 0 pd ib 0 vhead hatch_bias
 XOSC vctl 0 pd ib fhi flo flo flo flo flo clk vsn vsp hatch_osc
-XDUT vck 0 pd clk vsn vsp wc wc ba bb ga_n gb_n sck sen sclk hatch_clkgen
+XDUT vctl vstc 0 pd fhi clk vsn vsp wc wc ba bb ga_n gb_n sck sen sclk hatch_clkgen
+XPWR vin vst 0 pd ba bb ga_n gb_n seg1 fhi hatch_pwr
 
 * LOADS
-* hatch_pwr input gates (3 fF on BA, BB; 9 fF on GA_N, GB_N) plus the core's wires
-XLBA ba 0 cparasitic c=18f
-XLBB bb 0 cparasitic c=18f
-XLGA ga_n 0 cparasitic c=24f
-XLGB gb_n 0 cparasitic c=24f
-XLSCK sck 0 cparasitic c=8f
+* wires to the power stage, which sits beside the clock generator; the sensor on SEN, SCLK
+XLBA ba 0 cparasitic c=15f
+XLBB bb 0 cparasitic c=15f
+XLGA ga_n 0 cparasitic c=15f
+XLGB gb_n 0 cparasitic c=15f
 XLSEN sen 0 cparasitic c=8f
 XLSCLK sclk 0 cparasitic c=8f
+XLSCK sck 0 cparasitic c=5f
 XLCLK clk 0 cparasitic c=5f
-XLVSN vsn 0 cparasitic c=10f
 XLVSP vsp 0 cparasitic c=10f
 
-.save v(clk) v(ba) v(bb) v(ga_n) v(gb_n) v(sck) v(pd) v(vctl) i(VCK)
+* power stage from its parked state: plates and boost nodes at VIN
+.ic v(xpwr.ta)={vdd} v(xpwr.tb)={vdd} v(xpwr.boost_a)={vdd} v(xpwr.boost_b)={vdd}
+
+.save v(clk) v(sck) v(pd) v(vin) v(vst) v(vctl) v(xpwr.pa) v(xpwr.pb) i(VCTL) i(VSTC)
++ v(xpwr.gate_a0) v(xpwr.gate_a1) v(xpwr.gate_b0) v(xpwr.gate_b1)
 
 .control
-* 44 typical periods of 0.5 us, stretched for the slow corner, then the parked state
-tran 1n 44u
-let vh = 0.5 * v(vctl)[0]
-set vhv = "$&vh"
+* release, bias start, 12 periods down to 1 MHz at the slow corner, then 4 us parked
+tran 5n 36u
+let vi = 0.5 * v(vin)[0]
+let vs = 0.5 * v(vst)[0]
 
-* TRUTH TABLE
-* any sample in power-down is left out; a violation is counted once at its start
-let run = v(pd) lt vh
-let bad = ((v(ga_n) lt vh) * (v(ba) lt vh) + (v(gb_n) lt vh) * (v(bb) lt vh) + (v(ba) gt vh) * (v(bb) gt vh)) * run
+* TRUTH TABLE AT THE TERMINALS
+* a window is open while any output-switch gate of its phase is below VSTORE/2;
+* it must lie inside its own plate's high time. Samples in power-down are left out.
+let run = v(pd) lt vs
+let pa = v(xpwr.pa) gt vi
+let pb = v(xpwr.pb) gt vi
+let wa = (v(xpwr.gate_a0) lt vs) + (v(xpwr.gate_a1) lt vs)
+let wb = (v(xpwr.gate_b0) lt vs) + (v(xpwr.gate_b1) lt vs)
+let bad = (pa * pb + (wa gt 0) * (1 - pa) + (wb gt 0) * (1 - pb)) * run
 let bad = bad gt 0
 let npts = length(bad)
 let starts = bad[1,npts-1] * (1 - bad[0,npts-2])
-let violations = sum(starts) + bad[0]
+let violations = mean(starts) * length(starts) + bad[0]
 echo "violations = $&violations"
 
-* GUARDS
-* least over four periods of each mode, in ns
-let gmin_cont = 1
-let gmin_win = 1
-meas tran t_win when v(clk) = $vhv rise=18
-meas tran t_cont when v(clk) = $vhv rise=34
-meas tran t_end when v(clk) = $vhv rise=40
-let mode = 0
-while mode < 2
-  if mode = 0
-    let t0 = t_cont
-  else
-    let t0 = t_win
-  end
-  let p = 1
-  while p < 5
-    meas tran bar when v(ba) = $vhv rise=$&p from=$&t0
-    meas tran baf when v(ba) = $vhv fall=1 from=bar
-    meas tran bbr when v(bb) = $vhv rise=1 from=baf
-    meas tran bbf when v(bb) = $vhv fall=1 from=bbr
-    meas tran bar2 when v(ba) = $vhv rise=1 from=bbf
-    meas tran gaf when v(ga_n) = $vhv fall=1 from=bar
-    meas tran gar when v(ga_n) = $vhv rise=1 from=gaf
-    meas tran gbf when v(gb_n) = $vhv fall=1 from=bbr
-    meas tran gbr when v(gb_n) = $vhv rise=1 from=gbf
-    let g = vector(6)
-    let g[0] = bbr - baf
-    let g[1] = bar2 - bbf
-    let g[2] = gaf - bar
-    let g[3] = baf - gar
-    let g[4] = gbf - bbr
-    let g[5] = bbf - gbr
-    if mode = 0
-      let gmin_cont = min(gmin_cont, vecmin(g))
-    else
-      let gmin_win = min(gmin_win, vecmin(g))
-    end
-    let p = p + 1
-  end
-  let mode = mode + 1
-end
-let guard_cont_ns = gmin_cont * 1e9
-let guard_win_ns = gmin_win * 1e9
-echo "guard_cont_ns = $&guard_cont_ns"
-echo "guard_win_ns = $&guard_win_ns"
-let guard_min_ns = min(guard_cont_ns, guard_win_ns)
-echo "guard_min_ns = $&guard_min_ns"
+* WINDOWS SEEN
+* both phases must have opened windows in the run, or the count above proves nothing
+let na = vecmax((wa gt 0) * run)
+let nb = vecmax((wb gt 0) * run)
+let windows_seen = (na gt 0) * (nb gt 0)
+echo "windows_seen = $&windows_seen"
 
-* POWER
-* clock generator alone, its output loads included, over whole periods
-meas tran t_w1 when v(clk) = $vhv rise=22
-meas tran t_w2 when v(clk) = $vhv rise=30
-meas tran q_win integ i(VCK) from=t_w1 to=t_w2
-meas tran t_c1 when v(clk) = $vhv rise=2
-meas tran t_c2 when v(clk) = $vhv rise=14
-meas tran q_cont integ i(VCK) from=t_c1 to=t_c2
-let e_win = -q_win * v(vck)[0] / 8 * 1e15
-let e_cont = -q_cont * v(vck)[0] / 12 * 1e15
-echo "clkgen_nw_per_mhz_win = $&e_win"
-echo "clkgen_nw_per_mhz_cont = $&e_cont"
-let f_mhz = 8e-6 / (t_w2 - t_w1)
+* CONTROL POWER
+* oscillator and clock generator over the eight whole periods before power-down
+* (continuous then window 11, FC 32), both supplies, the wire loads included
+meas tran t_pd when v(pd) = $&vs rise=1 from=1u
+let t_pd1 = t_pd - 2n
+meas tran t_last when v(clk) = $&vi rise=last from=1u to=$&t_pd1
+meas tran t_first when v(clk) = $&vi rise=3 from=1u
+meas tran qc integ i(VCTL) from=$&t_first to=$&t_last
+meas tran qs integ i(VSTC) from=$&t_first to=$&t_last
+* count the rises in between
+let clkhi = v(clk) gt vi
+let np = length(clkhi)
+let rises = clkhi[1,np-1] * (1 - clkhi[0,np-2])
+let tt = time[1,np-1]
+let inwin = (tt gt (t_first + 1n)) * (tt lt (t_last + 1n))
+let seen = rises * inwin
+let nper = mean(seen) * length(seen)
+let e_fj = -(qc * v(vctl)[0] + qs * v(vst)[0]) / nper * 1e15
+let f_mhz = nper / (t_last - t_first) / 1e6
 echo "f_mhz = $&f_mhz"
+echo "p_nw_per_mhz = $&e_fj"
 
 * POWER-DOWN STATE
-* both plates at VIN, both windows shut, clocks low, at the end of the run
+* both plates at VIN, every window shut, CLK and SCK low, at the end of the run
 let tl = vecmax(time)
-meas tran ba_pd find v(ba) at=$&tl
-meas tran bb_pd find v(bb) at=$&tl
-meas tran ga_pd find v(ga_n) at=$&tl
-meas tran gb_pd find v(gb_n) at=$&tl
+meas tran pa_pd find v(xpwr.pa) at=$&tl
+meas tran pb_pd find v(xpwr.pb) at=$&tl
+meas tran ga0_pd find v(xpwr.gate_a0) at=$&tl
+meas tran ga1_pd find v(xpwr.gate_a1) at=$&tl
+meas tran gb0_pd find v(xpwr.gate_b0) at=$&tl
+meas tran gb1_pd find v(xpwr.gate_b1) at=$&tl
 meas tran sck_pd find v(sck) at=$&tl
 meas tran clk_pd find v(clk) at=$&tl
-let pd_state_ok = (ba_pd gt vh) * (bb_pd gt vh) * (ga_pd gt vh) * (gb_pd gt vh) * (sck_pd lt vh) * (clk_pd lt vh)
+let vin_hi = 0.9 * v(vin)[0]
+let pd_state_ok = (pa_pd gt vin_hi) * (pb_pd gt vin_hi) * (ga0_pd gt vs) * (ga1_pd gt vs) * (gb0_pd gt vs) * (gb1_pd gt vs) * (sck_pd lt vs) * (clk_pd lt vi) * windows_seen
 echo "pd_state_ok = $&pd_state_ok"
 .endc
 .end

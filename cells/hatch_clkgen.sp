@@ -1,138 +1,253 @@
-* hatch_clkgen
-.subckt hatch_clkgen VDD VSS PD CLK VSN VSP WC1 WC0 BA BB GA_N GB_N SCK SEN SCLK
+.subckt hatch_clkgen VDD VSTORE VSS PD ACQ CLK VSN VSP WC1 WC0 BA BB GA_N GB_N SCK SEN SCLK
+* g = 5 % of T: a stage at twice the ring current reaches the next stage's
+* threshold in half a ring stage delay, and T is ten ring stage delays.
+* Only pull-ups are starved, so each pair of stages delays both edges of CLK by g.
+* VSN is not used: the NMOS side is never starved.
 
-* INPUTS
-XPDINV PD_N PD VDD VSS sg13g2_inv_1
-XCLKINV CLK_N CLK VDD VSS sg13g2_inv_1
+* INPUT
+XCKP clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                 ; one load on the oscillator output
+XCKN clk_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* GUARD CELLS
-* Two stage copies in parallel loaded by their reader alone: about half a
-* ring stage, so each guard is about 5 % of T. Each cell re-squares its edge.
-XH1aPs H1a_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4   ; ring stage, copied exactly
-XH1aPi D1 CLK H1a_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1               ; ring stage input pair, copied exactly
-XH1aNi D1 CLK H1a_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1              ; ring stage input pair, copied exactly
-XH1aNs H1a_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4               ; ring stage starving NMOS, copied exactly
-XH1bPs H1b_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4               ; ring stage, copied exactly
-XH1bPi D1 CLK H1b_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1               ; ring stage input pair, copied exactly
-XH1bNi D1 CLK H1b_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1              ; ring stage input pair, copied exactly
-XH1bNs H1b_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4               ; ring stage starving NMOS, copied exactly
-XR1Ps R1_p VSP VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=8     ; twice the stage current, crowbar bounded
-XR1Pi R1_r D1 R1_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1    ; tap pair sizes
-XR1Ni R1_r D1 R1_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; tap pair sizes
-XR1Ns R1_n VSN VSS VSS sg13_lv_nmos w=1.2u l=0.5u ng=8                 ; twice the stage current
-XR1C R1_r PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1    ; parks the reader in power-down
-XR1Pb C1 R1_r VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1    ; minimum inverter squares the edge
-XR1Nb C1 R1_r VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum inverter squares the edge
+* GUARD LINE
+* c2k follows CLK k guards late; c1, c3, c5 are the inverted taps
+XG1i G1_p CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG1s c1 VSP G1_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; twice the ring stage current: half a stage delay
+XG1n c1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XG2i G2_p c1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG2s c2 VSP G2_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
+XG2n c2 c1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XG3i G3_p c2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG3s c3 VSP G3_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
+XG3n c3 c2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XG4i G4_p c3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG4s c4 VSP G4_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
+XG4n c4 c3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XG5i G5_p c4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG5s c5 VSP G5_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
+XG5n c5 c4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XG6i G6_p c5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG6s c6 VSP G6_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
+XG6n c6 c5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XG7i G7_p c6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG7s c7 VSP G7_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
+XG7n c7 c6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-XH2aPs H2a_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4               ; ring stage, copied exactly
-XH2aPi D2 C1 H2a_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; ring stage input pair, copied exactly
-XH2aNi D2 C1 H2a_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; ring stage input pair, copied exactly
-XH2aNs H2a_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4               ; ring stage starving NMOS, copied exactly
-XH2bPs H2b_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4               ; ring stage, copied exactly
-XH2bPi D2 C1 H2b_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; ring stage input pair, copied exactly
-XH2bNi D2 C1 H2b_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; ring stage input pair, copied exactly
-XH2bNs H2b_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4               ; ring stage starving NMOS, copied exactly
-XR2Ps R2_p VSP VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=8                 ; twice the stage current, crowbar bounded
-XR2Pi R2_r D2 R2_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; tap pair sizes
-XR2Ni R2_r D2 R2_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; tap pair sizes
-XR2Ns R2_n VSN VSS VSS sg13_lv_nmos w=1.2u l=0.5u ng=8                 ; twice the stage current
-XR2C R2_r PD_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; minimum: parks the reader in power-down
-XR2Pb C2 R2_r VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; minimum inverter squares the edge
-XR2Nb C2 R2_r VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum inverter squares the edge
-
-XH3aPs H3a_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4               ; ring stage, copied exactly
-XH3aPi D3 C2 H3a_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; ring stage input pair, copied exactly
-XH3aNi D3 C2 H3a_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; ring stage input pair, copied exactly
-XH3aNs H3a_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4               ; ring stage starving NMOS, copied exactly
-XH3bPs H3b_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4               ; ring stage, copied exactly
-XH3bPi D3 C2 H3b_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; ring stage input pair, copied exactly
-XH3bNi D3 C2 H3b_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; ring stage input pair, copied exactly
-XH3bNs H3b_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4               ; ring stage starving NMOS, copied exactly
-XR3Ps R3_p VSP VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=8                 ; twice the stage current, crowbar bounded
-XR3Pi R3_r D3 R3_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; tap pair sizes
-XR3Ni R3_r D3 R3_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; tap pair sizes
-XR3Ns R3_n VSN VSS VSS sg13_lv_nmos w=1.2u l=0.5u ng=8                 ; twice the stage current
-XR3C R3_r PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: parks the reader in power-down
-XR3Pb C3 R3_r VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; minimum inverter squares the edge
-XR3Nb C3 R3_r VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum inverter squares the edge
-
-* WINDOW CELLS
-* 01: one guard cell. 10: one ring stage with its ring load. 11: two stages.
-XH4aPs H4a_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4               ; ring stage, copied exactly
-XH4aPi D4 C3 H4a_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; ring stage input pair, copied exactly
-XH4aNi D4 C3 H4a_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; ring stage input pair, copied exactly
-XH4aNs H4a_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4               ; ring stage starving NMOS, copied exactly
-XH4bPs H4b_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4               ; ring stage, copied exactly
-XH4bPi D4 C3 H4b_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; ring stage input pair, copied exactly
-XH4bNi D4 C3 H4b_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; ring stage input pair, copied exactly
-XH4bNs H4b_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4               ; ring stage starving NMOS, copied exactly
-XR4Ps R4_p VSP VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=8                 ; twice the stage current, crowbar bounded
-XR4Pi R4_r D4 R4_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; tap pair sizes
-XR4Ni R4_r D4 R4_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; tap pair sizes
-XR4Ns R4_n VSN VSS VSS sg13_lv_nmos w=1.2u l=0.5u ng=8                 ; twice the stage current
-XR4C R4_r PD_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; minimum: parks the reader in power-down
-XR4Pb C4 R4_r VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; minimum inverter squares the edge
-XR4Nb C4 R4_r VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum inverter squares the edge
-
-XF5Ps F5_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4                 ; ring stage, copied exactly
-XF5Pi D5 C3 F5_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; ring stage input pair, copied exactly
-XF5Ni D5 C3 F5_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; ring stage input pair, copied exactly
-XF5Ns F5_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4                 ; ring stage starving NMOS, copied exactly
-XR5Ps R5_p VSP VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=8                 ; twice the stage current, crowbar bounded
-XR5Pi R5_r D5 R5_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; tap pair sizes
-XR5Ni R5_r D5 R5_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; tap pair sizes
-XR5Ns R5_n VSN VSS VSS sg13_lv_nmos w=1.2u l=0.5u ng=8                 ; twice the stage current
-XR5C R5_r PD_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; minimum: parks the reader in power-down
-XR5Pb C5 R5_r VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; minimum inverter squares the edge
-XR5Nb C5 R5_r VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum inverter squares the edge
-XF6Ps F6_p VSP VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=4                 ; ring stage, copied exactly
-XF6Pi D6 D5 F6_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; ring stage input pair, copied exactly
-XF6Ni D6 D5 F6_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; ring stage input pair, copied exactly
-XF6Ns F6_n VSN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=4                 ; ring stage starving NMOS, copied exactly
-XR6Ps R6_p VSP VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=8                 ; twice the stage current, crowbar bounded
-XR6Pi R6_r D6 R6_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; tap pair sizes
-XR6Ni R6_r D6 R6_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; tap pair sizes
-XR6Ns R6_n VSN VSS VSS sg13_lv_nmos w=1.2u l=0.5u ng=8                 ; twice the stage current
-XR6C R6_r PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: parks the reader in power-down
-XR6Pb C6 R6_r VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; minimum inverter squares the edge
-XR6Nb C6 R6_r VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum inverter squares the edge
-XL6P VDD D6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; dummy tap pair: D6 sees the load of the other cells
-XL6N VSS D6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; dummy tap pair: D6 sees the load of the other cells
+* SNAP
+* Each read tap gets an inverter and a starved feedback PMOS, which lifts the
+* tap at twice its ramp once the inverter trips, so the gates behind it see a
+* fast edge and the fight at the falling edge is bounded.
+XQ1p y1 c1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ1n y1 c1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XQ1f c1 y1 q1_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ1g q1_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; own starving PMOS: a shared one would tie the high taps together
+XQ3p y3 c3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ3n y3 c3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XQ3f c3 y3 q3_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ3g q3_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; own starving PMOS: a shared one would tie the high taps together
+XQ5p y5 c5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ5n y5 c5 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XQ5f c5 y5 q5_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ5g q5_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; own starving PMOS: a shared one would tie the high taps together
+XQ6p y6 c6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ6n y6 c6 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XQ6f c6 y6 q6_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ6g q6_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; own starving PMOS: a shared one would tie the high taps together
 
 * PHASES
-* BA = CLK delayed by two guards AND one guard; BB the complement, so both are low between
-XBAC BA_C C1 C2 VDD VSS sg13g2_nor2b_1
-XBBC BB_C C2 C1 VDD VSS sg13g2_nor2b_1
-XBA BA BA_C PD VDD VSS sg13g2_or2_1                   ; both plates at VIN in power-down
-XBB BB BB_C PD VDD VSS sg13g2_or2_1
+* BA from CLK + 2g to CLK fall + g; BB from CLK fall + 2g to CLK + g
+XBA1 ba_m c1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                   ; series pair, twice the width
+XBA2 BA c5 ba_m VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XBA3 BA c1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBA4 BA c5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBBp BB y3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                     ; drives the phase wire, about 20 fF
+XBBn BB y3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* WINDOW CODE
-* Resampled once per SCK period at count 0, when every window tap is low, so a code change never cuts a window
-XWC1 WC1R WC1R_N Q3_N WC1 PD_N VDD VSS sg13g2_dfrbp_1
-XWC0 WC0R WC0R_N Q3_N WC0 PD_N VDD VSS sg13g2_dfrbp_1
-XCONT CONT WC1R WC0R VDD VSS sg13g2_nor2_1
-XZERO ZERO VDD VSS sg13g2_tielo
-XC6INV C6N C6 VDD VSS sg13g2_inv_1
-XMUX EW ZERO C4 C5 C6N WC0R WC1R VDD VSS sg13g2_mux4_1
+* WINDOW CELLS
+* WC sets the charging current of the window node: 01 twice the ring stage
+* current (d = 5 %), 10 once (10 %), 11 half (20 %), 00 none (continuous).
+* The cells start charging 3g after a CLK edge and are idle around each CLK
+* rise, where the code changes, so a change never cuts a window.
+XWIp wc1_n WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1           ; static, on the code's own supply
+XWIn wc1_n WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XWJp wc0_n WC0 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWJn wc0_n WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* a VSTORE-level gate turns the code PMOS fully off; the starving PMOS sit
+* next to the window node, so no precharged node dumps onto it
+* window A ramps from c7 falling
+XWAp ua c7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XWAn wa c7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XWA5a ua5a WC1 ua VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWA5b ua5b wc0_n ua5a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWA5s wa VSP ua5b VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; 01: twice the stage current
+XWA10a ua10a wc1_n ua VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWA10b ua10b WC0 ua10a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWA10s wa VSP ua10b VDD sg13_lv_pmos w=2.4u l=0.3u ng=2                 ; 10: the stage current
+XWA20a ua20a wc1_n ua VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWA20b ua20b wc0_n ua20a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWA20s wa VSP ua20b VDD sg13_lv_pmos w=1.2u l=0.3u ng=1                 ; 11: half the stage current
+* window B ramps from c6 falling
+XWBp ub c6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XWBn wb c6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XWB5a ub5a WC1 ub VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWB5b ub5b wc0_n ub5a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWB5s wb VSP ub5b VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; 01: twice the stage current
+XWB10a ub10a wc1_n ub VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWB10b ub10b WC0 ub10a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWB10s wb VSP ub10b VDD sg13_lv_pmos w=2.4u l=0.3u ng=2                 ; 10: the stage current
+XWB20a ub20a wc1_n ub VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWB20b ub20b wc0_n ub20a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWB20s wb VSP ub20b VDD sg13_lv_pmos w=1.2u l=0.3u ng=1                 ; 11: half the stage current
+XQWAp ya wa VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQWAn ya wa VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XQWAf wa ya qwa_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQWAg qwa_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                 ; own starving PMOS: a shared one would tie the high taps together
+XQWBp yb wb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQWBn yb wb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XQWBf wb yb qwb_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQWBg qwb_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                 ; own starving PMOS: a shared one would tie the high taps together
 
 * OUTPUT SWITCH WINDOWS
-XE3 E3 C3 VDD VSS sg13g2_inv_1
-XE0A E0A CLK_N PD VDD VSS sg13g2_nor2_1
-XE0B E0B CLK PD VDD VSS sg13g2_nor2_1
-XOA OA EW VDD VSS sg13g2_inv_1
-XOB OB EW CONT VDD VSS sg13g2_or2_1
-XGA GA_N E0A E3 OA VDD VSS sg13g2_nand3_1                ; low from three guards to the window end or CLK fall
-XGB GB_N E0B C3 OB VDD VSS sg13g2_nand3_1
+* GA_N low while CLK, c6 and not wa; GB_N low while not CLK, c5 and not wb
+XGAp1 GA_N CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                 ; drives the window wire, about 25 fF
+XGAp2 GA_N c6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XGAp3 GA_N ya VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XGAn1 GA_N CLK ga_m1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1              ; three in series
+XGAn2 ga_m1 c6 ga_m2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XGAn3 ga_m2 ya VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XGBp1 GB_N clk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1               ; drives the window wire, about 25 fF
+XGBp2 GB_N c5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XGBp3 GB_N yb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XGBn1 GB_N clk_n gb_m1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1            ; three in series
+XGBn2 gb_m1 c5 gb_m2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XGBn3 gb_m2 yb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 
 * PRESCALER
-* Ripple counter by 16. SEN over counts 4 to 6, SCLK over count 5: odd counts
-* are never passed by the ripple, so SCLK cannot glitch.
-XQ0 Q0 Q0_N CLK Q0_N PD_N VDD VSS sg13g2_dfrbp_1
-XQ1 Q1 Q1_N Q0_N Q1_N PD_N VDD VSS sg13g2_dfrbp_1
-XQ2 Q2 Q2_N Q1_N Q2_N PD_N VDD VSS sg13g2_dfrbp_1
-XQ3 Q3 Q3_N Q2_N Q3_N PD_N VDD VSS sg13g2_dfrbp_1
-XSCK SCK Q3 VDD VSS sg13g2_buf_1
-XN10 N10 Q1 Q0 VDD VSS sg13g2_nand2_1
-XSEN SEN Q3_N Q2 N10 VDD VSS sg13g2_and3_1
-XSCLK SCLK Q3_N Q2 Q1_N Q0 VDD VSS sg13g2_and4_1
-.ends hatch_clkgen
+* Ripple toggles, static: pass gates into a latch each, weak keepers. The
+* state steps on each CLK rise; SCK = state 11, SEN = 8 to 10, SCLK = 9.
+* ACQ gates the clocks of q2 and q3 and holds them at 10, so the lower
+* pair alone counts by 4 and the same decode serves both. ACQ changes only
+* at an SCK rise, where q1 = 1 and q2 = 0, so neither gated clock moves.
+XAIp acq_n ACQ VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1
+XAIn acq_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* clock of q2: not q1 and not ACQ
+XK2p1 k2_m q1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK2p2 k2 ACQ k2_m VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK2n1 k2 q1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XK2n2 k2 ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XK2ip k2_n k2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK2in k2_n k2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* clock of q3: not q2 or ACQ
+XK3p1 k3 q2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK3p2 k3 acq_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK3n1 k3 q2 k3_m VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XK3n2 k3_m acq_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XK3ip k3_n k3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK3in k3_n k3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* q0: master open while CLK is low
+XT0mn m0 clk_n q0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT0mp m0 CLK q0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0ip mb0 m0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0in mb0 m0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT0kp m0 mb0 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
+XT0kn m0 mb0 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
+XT0sn s0 CLK mb0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT0sp s0 clk_n mb0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0jp q0_n s0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0jn q0_n s0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT0lp s0 q0_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
+XT0ln s0 q0_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak keeper: the pass gate overrides it
+XT0op q0 q0_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0on q0 q0_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* q1: master open while q0_n is low
+XT1mn m1 q0 q1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT1mp m1 q0_n q1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1ip mb1 m1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1in mb1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT1kp m1 mb1 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
+XT1kn m1 mb1 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
+XT1sn s1 q0_n mb1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT1sp s1 q0 mb1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1jp q1_n s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1jn q1_n s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT1lp s1 q1_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
+XT1ln s1 q1_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak keeper: the pass gate overrides it
+XT1op q1 q1_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1on q1 q1_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* q2: master open while k2 is low
+XT2mn m2 k2_n q2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT2mp m2 k2 q2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2ip mb2 m2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2in mb2 m2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2kp m2 mb2 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
+XT2kn m2 mb2 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
+XT2sn s2 k2 mb2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT2sp s2 k2_n mb2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2jp q2_n s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2jn q2_n s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2lp s2 q2_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
+XT2ln s2 q2_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak keeper: the pass gate overrides it
+XT2op q2 q2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2on q2 q2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* q3: master open while k3 is low
+XT3mn m3 k3_n q3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT3mp m3 k3 q3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3ip mb3 m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3in mb3 m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3kp m3 mb3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
+XT3kn m3 mb3 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
+XT3sn s3 k3 mb3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT3sp s3 k3_n mb3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3jp q3_n s3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3jn q3_n s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3lp s3 q3_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
+XT3ln s3 q3_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak keeper: the pass gate overrides it
+XT3op q3 q3_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3on q3 q3_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* hold at 10 while acquiring: q2 slave low, q3 master low (its slave is open)
+XH2 s2 ACQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XH3 m3 ACQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* DECODE
+XGp1 g_n q3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XGp2 g_n q2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XGn1 g_n q3 g_m VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XGn2 g_m q2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XGip g g_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XGin g g_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* sck_n = not (g and q1 and q0)
+XCp1 sck_n g VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XCp2 sck_n q1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XCp3 sck_n q0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XCn1 sck_n g sc_m1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCn2 sc_m1 q1 sc_m2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCn3 sc_m2 q0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCip sck_v sck_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XCin sck_v sck_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* SCLK = g and not q1 and q0
+XLp1 sclk_n g VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XLp2 sclk_n q1_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XLp3 sclk_n q0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XLn1 sclk_n g sl_m1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XLn2 sl_m1 q1_n sl_m2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XLn3 sl_m2 q0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XLip SCLK sclk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XLin SCLK sclk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* SEN = g and not (q1 and q0)
+XEp1 sen_n g VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XEp2 se_m q1_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XEp3 sen_n q0_n se_m VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XEn1 sen_n g se_n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEn2 se_n1 q1_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEn3 se_n1 q0_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEip SEN sen_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XEin SEN sen_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* SCK LEVEL SHIFTER
+* With VCTL at 0 both inputs are off and PD holds SCK low; while VCTL rises
+* sck_n rises with it, as the decode inputs start low, and keeps SCK low.
+XSXp sck_x SCK VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1             ; long: the VCTL-level NMOS wins at ss, 0 C
+XSYp SCK sck_x VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1             ; long: the VCTL-level NMOS wins at ss, 0 C
+XSXn sck_x sck_v VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XSYn SCK sck_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XSPD SCK PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; SCK low in power-down
+.ends
