@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(vin) i(vin_meter) v(vstore) i(vout_meter) v(pd) v(xdut.xtop.sck) v(xdut.xtop.acq) v(xdut.xtop.fc5) v(xdut.xtop.fc4) v(xdut.xtop.fc3) v(xdut.xtop.fc2) v(xdut.xtop.fc1) v(xdut.xtop.fc0)
-tran 20n 250u
+tran 20n 100u
 wrdata loop.txt v(vin) i(vin_meter) v(vstore) i(vout_meter) v(pd) v(xdut.xtop.sck) v(xdut.xtop.acq) v(xdut.xtop.fc5) v(xdut.xtop.fc4) v(xdut.xtop.fc3) v(xdut.xtop.fc2) v(xdut.xtop.fc1) v(xdut.xtop.fc0)
 .endc
 .end

@@ -59,10 +59,11 @@ while k < 3
     alterparam b5=0
     reset
   end
-  * FC 63 runs 3 us past the release; the later codes run about 12 periods,
-  * sized from the FC 63 frequency at this corner and the code law's ratios
+  * FC 63 runs 6 us past the release, a dozen periods at ss, 0 C; the later codes run about 12 periods,
+  * sized from the FC 63 frequency at this corner and the code law's ratios;
+  * FC 0 from the FC 32 one (ratio 15), so a leaky low code costs no more
   if k = 0
-    tran 2n 15u
+    tran 2n 18u
   end
   if k = 1
     let ts = 12u + 12 * 8 / $f63s
@@ -70,7 +71,7 @@ while k < 3
     tran $&tstep $&ts
   end
   if k = 2
-    let ts = 20u + 6 * 300 / $f63s
+    let ts = 15u + 12 * 15 / $f32s
     let tstep = (ts - 12u) / 1500
     tran $&tstep $&ts
   end
@@ -90,6 +91,8 @@ while k < 3
     meas tran a when v(clk) = $&vh rise=2 from=12u
     meas tran b when v(clk) = $&vh rise=10 from=12u
     let f32_mhz = 8 / (b - a) / 1e6
+    let f32 = 8 / (b - a)
+    set f32s = "$&f32"
     echo "f32_mhz = $&f32_mhz"
   end
   if k = 2

@@ -122,7 +122,8 @@ XGBn2 gb_m1 c5 gb_m2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 XGBn3 gb_m2 yb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 
 * PRESCALER
-* Ripple toggles, static: pass gates into a latch each, weak keepers. The
+* Ripple toggles, static: pass gates into a latch each, keepers. The pass
+* gates are wide: a long lv NMOS keeper is not weak at ss, 0 C (halo). The
 * state steps on each CLK rise; SCK = state 11, SEN = 8 to 10, SCLK = 9.
 * ACQ gates the clocks of q2 and q3 and holds them at 10, so the lower
 * pair alone counts by 4 and the same decode serves both. ACQ changes only
@@ -144,14 +145,14 @@ XK3n2 k3_m acq_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XK3ip k3_n k3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XK3in k3_n k3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * q0: master open while CLK is low
-XT0mn m0 clk_n q0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT0mp m0 CLK q0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0mn m0 clk_n q0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT0mp m0 CLK q0 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XT0ip mb0 m0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT0in mb0 m0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT0kp m0 mb0 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
 XT0kn m0 mb0 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
-XT0sn s0 CLK mb0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT0sp s0 clk_n mb0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0sn s0 CLK mb0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT0sp s0 clk_n mb0 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XT0jp q0_n s0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT0jn q0_n s0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT0lp s0 q0_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
@@ -159,14 +160,14 @@ XT0ln s0 q0_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak k
 XT0op q0 q0_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT0on q0 q0_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * q1: master open while q0_n is low
-XT1mn m1 q0 q1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT1mp m1 q0_n q1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1mn m1 q0 q1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT1mp m1 q0_n q1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XT1ip mb1 m1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT1in mb1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT1kp m1 mb1 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
 XT1kn m1 mb1 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
-XT1sn s1 q0_n mb1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT1sp s1 q0 mb1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1sn s1 q0_n mb1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT1sp s1 q0 mb1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XT1jp q1_n s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT1jn q1_n s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT1lp s1 q1_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
@@ -174,14 +175,14 @@ XT1ln s1 q1_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak k
 XT1op q1 q1_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT1on q1 q1_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * q2: master open while k2 is low
-XT2mn m2 k2_n q2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT2mp m2 k2 q2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2mn m2 k2_n q2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT2mp m2 k2 q2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XT2ip mb2 m2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT2in mb2 m2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT2kp m2 mb2 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
 XT2kn m2 mb2 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
-XT2sn s2 k2 mb2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT2sp s2 k2_n mb2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2sn s2 k2 mb2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT2sp s2 k2_n mb2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XT2jp q2_n s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT2jn q2_n s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT2lp s2 q2_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
@@ -189,14 +190,14 @@ XT2ln s2 q2_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak k
 XT2op q2 q2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT2on q2 q2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * q3: master open while k3 is low
-XT3mn m3 k3_n q3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT3mp m3 k3 q3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3mn m3 k3_n q3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT3mp m3 k3 q3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XT3ip mb3 m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT3in mb3 m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT3kp m3 mb3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
 XT3kn m3 mb3 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
-XT3sn s3 k3 mb3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT3sp s3 k3_n mb3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3sn s3 k3 mb3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT3sp s3 k3_n mb3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XT3jp q3_n s3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT3jn q3_n s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT3lp s3 q3_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it

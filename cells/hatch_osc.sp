@@ -75,18 +75,18 @@ XQIN y5n y5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * DIVIDE BY TWO
 * The ring's duty is not 50 % with one-sided starving, so CLK toggles on every
 * fall of r5. Master open while y5 is low, slave while y5 is high.
-XTMN m y5n CLK VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XTMP m y5 CLK VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XIMP mb m VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XTMN m y5n CLK VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                     ; beats the keeper at ss, 0 C
+XTMP m y5 CLK VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                      ; beats the keeper at ss, 0 C
+XIMP mb m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                      ; drives the slave's pass gate
 XIMN mb m VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XKMP m mb VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                       ; weak keeper, the pass gate overrides it
-XKMN m mb VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                       ; weak keeper, the pass gate overrides it
-XTSN s y5 mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XTSP s y5n mb VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XKMN m mb VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                       ; keeper: long lv NMOS still strong at ss, 0 C
+XTSN s y5 mb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                       ; beats the keeper at ss, 0 C
+XTSP s y5n mb VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                      ; beats the keeper at ss, 0 C
 XISP sb s VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XISN sb s VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XKSP s sb VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                       ; weak keeper, the pass gate overrides it
-XKSN s sb VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                       ; weak keeper, the pass gate overrides it
+XKSN s sb VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                       ; keeper: long lv NMOS still strong at ss, 0 C
 XRST s PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; CLK low in power-down
 
 * OUTPUT

@@ -8,35 +8,40 @@ compares VIN with a divided VSTORE, and a tracking controller steps the frequenc
 segment codes so that the harvester stays at its paired voltage (0.55/1.0, 0.60/1.1 and
 0.65/1.2 V). The main figure is power conversion efficiency at 10 uW available.
 
-This is the first cut: every analog block is hand-written SPICE at transistor level, the
-controller is synthesisable SystemVerilog that runs inside ngspice through d_cosim, and no
-block is drawn yet. The technique is that of "An Input Power-Aware Maximum Efficiency
-Tracking Technique for Energy Harvesting in IoT Applications": discontinuous charging in the
-clock non-overlap window (Chapter 5), the cross-coupled doubler whose auxiliary pair boosts
-the input-switch gates (Section 7.2.2) and the tracking of frequency and window (Chapter 7).
-The bias start-up branch follows "Charge Pump Power Conversion Circuits for Low Power, Low
-Voltage and Non-Periodic Vibration Harvester Outputs" (Sections 3.3 and 4.2).
+Every analog block is hand-written SPICE at transistor level, the controller is synthesisable
+SystemVerilog that runs inside ngspice through d_cosim, and no block is drawn yet. The
+oscillator, clock generator and comparator run on VCTL, taken from VIN through a header that
+power-down cuts, so their switching costs VIN^2 instead of VSTORE^2 per unit of capacitance;
+level shifters carry SCK, CMP, SEN and the windows into the storage domain. The technique is
+that of "An Input Power-Aware Maximum Efficiency Tracking Technique for Energy Harvesting in
+IoT Applications": discontinuous charging in the clock non-overlap window (Chapter 5), the
+cross-coupled doubler whose auxiliary pair boosts the input-switch gates (Section 7.2.2) and
+the tracking of frequency and window (Chapter 7). The bias start-up branch follows "Charge
+Pump Power Conversion Circuits for Low Power, Low Voltage and Non-Periodic Vibration
+Harvester Outputs" (Sections 3.3 and 4.2).
 
 ```
- VIN (harvester)                                                   VSTORE (storage bank + load)
-  |                                                                   ^
-  +--> hatch_sense: StrongARM, VIN vs held tap of a switched divider --CMP--+
-  |          ^ SEN, SCLK                                                    |
-  |    hatch_clkgen <--CLK-- hatch_osc <--IB-- hatch_bias <-- PD             v
-  |      | prescaler /16 -> SCK, SEN, SCLK                           hatch_ctrl (on SCK)
-  |      | delay line on VSN/VSP -> window d x T                    FC WC SEG <- FORCE, LVL
+ VIN (harvester)                                                      VSTORE (storage bank + load)
+  |                                                                      ^
+  +--> hatch_sense: StrongARM on VCTL, VIN vs held tap of a switched divider --CMP (shifted)--+
+  |          ^ SEN, SCLK                                                                   |
+  |    hatch_clkgen <--CLK-- hatch_osc <--IB-- hatch_bias (VSTORE) <-- PD                   v
+  |      | prescaler /16 (/4 while acquiring) -> SCK (shifted), SEN, SCLK     hatch_ctrl (on SCK)
+  |      | guard and window lines on VSP -> window d x T                 FC WC SEG ACQ <- FORCE, LVL
   |      v  BA BB (bottom plates)  GA_N GB_N (windows)  SEG1 SEG0
+  +--> header in hatch_bias --> VCTL (osc, clkgen, comparator); cut and clamped in power-down
   v
  hatch_pwr: boosted NMOS input switches, 2 x 25 pF cap_cmim, segmented windowed PMOS output
-            switches with bulk selector; bottom-plate drivers on VIN, gate drivers on VSTORE
+            switches with bulk selector; phase latches and bottom-plate drivers on VIN, window
+            shifters and gate drivers on the well rail; parks itself from PD
 ```
 
 ## Signals
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| VIN | in/out | harvester, 0.55 to 0.65 V loaded, up to 1.3 V open | input node, bottom-plate driver supply |
-| VSTORE | in/out | storage, 1.0 to 1.2 V | output node; supplies the control blocks (VCTL) and the controller |
+| VIN | in/out | harvester, 0.55 to 0.65 V loaded, up to 1.3 V open | input node; bottom-plate drivers and, through the header, VCTL |
+| VSTORE | in/out | storage, 1.0 to 1.2 V | output node; supplies the bias, the divider, the level shifters, the gate drivers and the controller |
 | VSS | ground | | |
 | PD | in | VSTORE logic | power-down, high = off; the controller resets to the top level |
 | FORCE | in | VSTORE logic | 1 holds level LVL (characterisation, fixed modes) |
@@ -47,16 +52,21 @@ continuous on the whole switch; FC = level + 4. The level table is in rtl/hatch_
 its Python copy in hatch/levels.py. hatch_pwr takes the segment code as two pins (SEG1 SEG0)
 instead of the one SEG port of the block table, one for each segment enable.
 
-| Block | File | Job |
-|---|---|---|
-| hatch_bias | cells/hatch_bias.sp | self-biased beta multiplier, own start-up branch, 10 to 50 nA |
-| hatch_osc | cells/hatch_osc.sp | current-starved ring, exponential code law on the starving current |
-| hatch_clkgen | cells/hatch_clkgen.sp | four phases, window delay line on VSN/VSP, prescaler, SEN/SCLK |
-| hatch_pwr | cells/hatch_pwr.sp | the two cross-coupled doublers and their drivers |
-| hatch_sense | cells/hatch_sense.sp | StrongARM comparator with a switched divider of VCTL |
-| hatch_core | cells/hatch_core.sp | the leaves wired, with estimated wire loads |
-| hatch | cells/hatch.sp | core and controller (d_cosim, kit buffers on VSTORE) |
-| hatch_ctrl | rtl/hatch_ctrl.sv | level counter on SCK, fast attack, FORCE/LVL override |
+After release, and after a fast attack (12 decisions of CMP = 1 in a row while tracking), the
+controller waits at the top level until VIN first falls below its pair (at most 8 decisions),
+then halves its step from 32 levels down to 1 with ACQ = 1, so the prescaler divides by 4;
+it then tracks one level a decision at CLK/16. Waiting matters: VIN starts at the
+open-circuit voltage, and a halving step taken before it has come down ends near the top.
+
+| Block | File | Job | Devices |
+|---|---|---|---|
+| hatch_bias | cells/hatch_bias.sp | self-biased beta multiplier, own start-up branch, 10 to 50 nA; VCTL header from VIN with its gate at VIN in power-down, VCTL clamp | 17 MOS |
+| hatch_osc | cells/hatch_osc.sp | current-starved ring on VCTL, exponential code law on the starving current | 59 MOS |
+| hatch_clkgen | cells/hatch_clkgen.sp | four phases, guard and window lines on VSP, prescaler, SEN/SCLK, SCK shifter | 198 MOS |
+| hatch_pwr | cells/hatch_pwr.sp | the two cross-coupled doublers, their drivers and window shifters | 124 MOS |
+| hatch_sense | cells/hatch_sense.sp | StrongARM comparator on VCTL, switched divider of VSTORE, SEN and CMP shifters | 35 MOS |
+| hatch_core | cells/hatch_core.sp | the leaves wired, with estimated wire loads | |
+| hatch | cells/hatch.sp | core and controller (d_cosim, kit buffers on VSTORE) | 44 MOS in buffers |
 
 ## Results
 
@@ -125,7 +135,7 @@ Whole sign-off, as CI runs it:
 ## Layout of the project
 
 cells/ holds one block a file, rtl/ the controller, benches/ the plain ngspice decks, hatch/
-the measurements (PCE, level search, loop, wake and stress figures), tests/ their pytest
+the measurements (PCE, level prediction, loop, wake and stress figures), tests/ their pytest
 tests and the controller's Icarus benches, signoff/ the configuration, the locked copies of
-the limits and the pending list, docs/ the review table and the failure notes, and
-doc/design_review.rst the second review's cases.
+the limits and the pending list, and doc/ the review table (doc/design_review.rst) and the
+failure notes (doc/failures.md).
