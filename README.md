@@ -70,43 +70,56 @@ open-circuit voltage, and a halving step taken before it has come down ends near
 
 ## Results
 
-All figures are from the schematic view with estimated wire loads. Figures in the table come
-from the `signoff run signoff/hatch.toml` of .ci/run on a clean clone on 2026-12-22
-(build/signoff/hatch/report.json). The whole-circuit benches overrun the CPU table about tenfold with the
-kit's PSP models in ngspice (docs/failures.md), so the main rows have no figure yet. signoff/pending lists every row that is not met, with its
-reason.
+All figures are from the schematic view with estimated wire loads; no block is drawn yet.
+Unless a row says otherwise, they come from the `signoff run signoff/hatch.toml` of .ci/run on
+a clean clone on 2026-12-23 (SIGNOFF OPEN, 1628 s wall on 8 cores). signoff/pending lists every
+row that is not met, with its reason.
 
-| Row (limit) | Typical | Slow | Fast | Status | Run and view |
-|---|---|---|---|---|---|
-| pce_10u, PCE at 10 uW (at least 50 %) | no figure | no figure | no figure | pending: search overruns its time | none yet |
-| pce_3u (at least 35 %), pce_40u (at least 60 %), pce_2u (stretch) | no figure | no figure | no figure | pending: as pce_10u | none yet |
-| pd_input_current (at most 50 nA, fast) | | | 45.0 nA | met | .ci/run `signoff run`, schematic |
-| control_power (at most 400 nW) | no figure | | | pending | none yet |
-| wake (at most 50 us) | no figure | no figure | no figure | pending: run overruns its time | none yet |
-| loop_typical, loop (at most 30 mV) | no figure | no figure | no figure | pending: run overruns its time | none yet |
-| bias_start (at most 50 us) | 10.0 us | 10.1 us | 7.5 us | pending: locked row lacks its supply reason | .ci/run `signoff run`, schematic |
-| sense_trip (within 25 mV, 16 samples) | -7.4 to 4.6 mV | -19.8 to -7.0 mV | -6.8 to 5.2 mV | met | .ci/run `signoff run`, schematic |
-| ctrl_reset (no unknown output) | 0 | | | met | .ci/run `signoff run`, schematic |
-| model_agreement, ctrl_bench, ctrl_setup, ctrl_hold, ctrl_routed | | | | pending: parts not built | none yet |
-| bias_band (10 to 50 nA, own) | 20.4 nA | 11.7 nA | 41.9 nA | met | .ci/run `signoff run`, schematic |
-| input_switch_overdrive (at least 450 mV, own) | 556 mV | 516 mV | 595 mV | met | .ci/run `signoff run`, schematic |
-| recharge_shortfall (at most 10 mV, own) | 0.2 mV | 7.3 mV | 0.06 mV | met | .ci/run `signoff run`, schematic |
-| drive_margin (at least 1.5, own) | 1.71 | 1.507 | 1.77 | met | .ci/run `signoff run`, schematic |
-| top / bottom plate parasitic (1 / 1.5 %, own) | 0.48 / 0.68 % | 0.45 / 0.68 % | 0.51 / 0.69 % | met | .ci/run `signoff run`, schematic |
-| pwr_pd_input_current (at most 25 nA, own) | | | 25.5 nA | missed | .ci/run `signoff run`, schematic |
-| sense_kickback (at most 5 mV, own) | 2.9 mV | 2.3 mV | 4.6 mV | met | .ci/run `signoff run`, schematic |
-| sense_power (at most 30 nW, own) | 58 nW | | | missed | .ci/run `signoff run`, schematic |
-| osc_low / osc_high / osc_first_edge (own) | 0.158 / 21.6 MHz / 0.49 us | no FC 0 edge / 13.0 MHz / 1.08 us | FC 0 overruns its time / 86 MHz / 0.21 us | pending | .ci/run `signoff run`, schematic |
-| window_fraction, phase_violations, phase_pd_state, reverse_charge (own) | no figure | no figure | no figure | pending: benches overrun their time | none yet |
+| Row (limit) | Typical | Slow | Fast | Status |
+|---|---|---|---|---|
+| pce_10u, PCE at 10 uW (at least 50 %) | no figure in CI | no figure | no figure | pending: the top overruns its minutes |
+| pce_3u (at least 35 %), pce_40u (at least 60 %), pce_2u (stretch) | no figure | no figure | no figure | pending |
+| control_power (at most 400 nW) | no figure | | | pending |
+| wake (at most 50 us) | no figure | no figure | no figure | pending |
+| loop_typical, loop (at most 30 mV) | no figure | no figure | no figure | pending |
+| pd_input_current (at most 50 nA) | | | 31.6 nA | met |
+| bias_start (at most 50 us) | 5.21 us | 10.06 us | 4.00 us | met |
+| sense_trip (within 25 mV, 16 samples) | -4.3 to 13.7 mV | -6.0 to 13.7 mV | -3.1 to 15.4 mV | met |
+| ctrl_reset (no unknown output) | 0 | | | met |
+| model_agreement, ctrl_bench, ctrl_setup, ctrl_hold, ctrl_routed | | | | pending: parts not built |
+| bias_band (10 to 50 nA, own) | 20.3 nA | 11.2 nA | 42.4 nA | met |
+| header_pd_current (at most 3 nA, own) / header_drop (at most 5 mV, own) | - / 1.48 mV | - / 2.67 mV | 1.26 nA / 1.08 mV | met |
+| drive_margin (at least 1.5, own) | 1.81 | 1.54 | 1.92 | met |
+| input_switch_overdrive (at least 450 mV, own) | 553 mV | 254 mV | 591 mV | missed at slow |
+| recharge_shortfall (at most 10 mV, own) | 0.22 mV | 7.81 mV | 0.07 mV | met |
+| top / bottom plate parasitic (1 / 1.5 %, own) | 0.48 / 0.68 % | 0.60 / 0.68 % | 0.54 / 0.69 % | met |
+| pwr_pd_input_current (at most 25 nA, own) | | | 22.3 nA | met |
+| pwr_release_current (at most 150 uA, own) | 52 uA | 34 uA | 71 uA | met |
+| reverse_charge (at most 1 %, own) | 0.017 % | 0.002 % | 0.45 % | met |
+| sense_kickback (at most 5 mV, own) | 1.26 mV | 1.03 mV | 2.28 mV | met |
+| sense_power (at most 30 nW, own) | 23.6 nW | | | met |
+| sense_decision (at most 140 ns, own) | 8 ns | 41 ns | 2.3 ns | met |
+| loop_attacks (none after settling, own, Icarus) | 0 | | | met |
+| osc_low, osc_high, osc_first_edge, window_fraction, phase_violations, phase_pd_state, control_path_power (own) | no figure | no figure | no figure | pending: benches stop or overrun |
 
+One whole-top run has been made outside CI, by hand, on the deck that hatch.pcebench writes
+for pce10 at the typical corner (its predicted level 24: FC 28, window 20 %, small segment,
+10 nF storage bank). Over 9 whole periods after the first 6, VIN held at 601.1 mV and storage
+at 1099.2 mV (0.2 mV drift), at 1.59 MHz, with 10.60 uW in and 8.02 uW out: PCE 75.6 %
+(schematic). It is not a row figure, because it did not run within the bench's minutes, but it
+shows the predicted level holding VIN at its pair and the whole schematic converting at the
+budgeted efficiency.
 
-One whole-circuit run has completed so far, outside CI: the first search run of pce10 at
-typical (build/long/pce10, run by hand through hatch.pcebench with the typical corner's
-header, 28 us in 54 minutes of CPU). At level 28 (FC 32, window 20 %, small segment) the
-macro ran at 2.000 MHz from 2.9 us after power-down release, with VIN at 588 mV and storage
-at 1092 mV, 10.14 uW in and 6.31 uW out over its last 10 periods, which is 62 %. It is not a
-PCE figure of the rows, because the load was not yet resized and storage sat 8 mV below its
-pair, but it shows the whole schematic converting at about the expected efficiency.
+## Simulation cost
+
+The whole top holds about 500 devices (clock generator 198, power stage 124, oscillator 59,
+sensor 41, bias 20, controller buffers 44). With the [spice] options (reltol=1e-4, gear) and
+chgtol=1e-16 it takes about 50 s of CPU a clock period at typical: 15.5 periods and 72,000
+time points in 790 s at level 24, 1.8 MHz (run by hand on the pce10 deck, 9 us). With
+reltol=1e-3 the same deck stopped at 1.07 us. The CPU table allows 8 s a period, so every
+whole-circuit bench overruns its minutes (pce benches 6, ctlpower 6, wake 2, loop 8), and
+`make loop` does not yet finish in reasonable time: its 100 us record is about 150 periods,
+about two hours of CPU.
 
 ## Tools
 
@@ -120,7 +133,7 @@ is listed in signoff/pending.
 ## Commands
 
 Closed loop at 10 uW, typical corner, from power-down release (prints the held input
-deviation and the settled code):
+deviation and the settled code; about two hours of CPU today, see Simulation cost):
 
     make loop
 
