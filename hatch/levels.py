@@ -1,8 +1,10 @@
+import math
+
 TOP = 59
 WINDOWED = range(0, 40)
 CONTINUOUS = range(40, TOP + 1)
 C_FLY = 50e-12                     # both flying capacitors
-F_LAW = (0.158e6, 1.081)           # typical f(FC) = F0 * STEP ** FC, fitted to the osc bench at FC 4 to 63
+F_LAW = (0.158e6, 1.081)           # first guess of f(FC) = F0 * STEP ** FC; the PCE bench measures its corner's own
 
 
 def codes(level):
@@ -14,6 +16,9 @@ def codes(level):
     return level + 4, 0b00, 0b11
 
 
-def frequency(level):
-    f0, step = F_LAW
-    return f0 * step ** codes(level)[0]
+def guess_frequency(code):
+    return F_LAW[0] * F_LAW[1] ** code
+
+
+def guess_code(frequency):
+    return math.log(frequency / F_LAW[0]) / math.log(F_LAW[1])

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import resource
 import subprocess
@@ -171,7 +170,7 @@ class Bench:
         frequencies = []
         for code in codes:
             pins, sources = code_sources("fc", code, 6, self.vstore)
-            guess = levels.F_LAW[0] * levels.F_LAW[1] ** code
+            guess = levels.guess_frequency(code)
             stop = 15e-6 + 8 / guess
             text = OSC_DECK.format(code=code, header=self.header, netlist=self.netlist,
                                    vdd=self.vdd, vstore=self.vstore, code_pins=pins,
@@ -212,8 +211,8 @@ class Bench:
         eta = 0.9 if windowed else 1.0
         charge = levels.C_FLY * (2 * self.vdd - self.vstore)
         wanted = self.current / (2 * eta * charge)
-        guess_code = math.log(wanted / levels.F_LAW[0]) / math.log(levels.F_LAW[1])
-        codes = sorted({max(0, min(63, int(round(guess_code)) + offset)) for offset in (-6, 0, 6)})
+        centre = int(round(levels.guess_code(wanted)))
+        codes = sorted({max(0, min(63, centre + offset)) for offset in (-6, 0, 6)})
         law = self.oscillator_law(codes)
         points = [(f, self.stage_current(f, windowed)) for f in (wanted / 1.3, wanted * 1.3)]
         frequency = frequency_for_current(points, self.current)

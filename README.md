@@ -115,11 +115,20 @@ budgeted efficiency.
 The whole top holds about 500 devices (clock generator 198, power stage 124, oscillator 59,
 sensor 41, bias 20, controller buffers 44). With the [spice] options (reltol=1e-4, gear) and
 chgtol=1e-16 it takes about 50 s of CPU a clock period at typical: 15.5 periods and 72,000
-time points in 790 s at level 24, 1.8 MHz (run by hand on the pce10 deck, 9 us). With
-reltol=1e-3 the same deck stopped at 1.07 us. The CPU table allows 8 s a period, so every
-whole-circuit bench overruns its minutes (pce benches 6, ctlpower 6, wake 2, loop 8), and
-`make loop` does not yet finish in reasonable time: its 100 us record is about 150 periods,
-about two hours of CPU.
+time points in 790 s at level 24, 1.8 MHz (run by hand on the pce10 deck, 9 us, schematic).
+With reltol=1e-3 the same deck stopped at 1.07 us. Each whole-circuit bench, counted in clock
+periods of the top at that cost, against its minutes in signoff/hatch.toml:
+
+| Bench | Clock periods of the top | CPU at 50 s a period | Minutes allowed |
+|---|---|---|---|
+| pce10, pce3, pce40, pce2 | 26 (12 settling, 12 measured), 52 with the correction run | 22 to 43 min | 6 |
+| ctlpower | 26 to 52, as pce10 | 22 to 43 min | 6 |
+| wake | about 20 in 20 us, after the bias starts | about 17 min | 2 |
+| loop (`make loop`) | about 150 in 100 us (acquisition at CLK/4, then 16 periods a decision) | about 2 h | 8 |
+
+The block runs that the PCE benches make first (oscillator at three codes, power stage at two
+frequencies) take about 2 minutes. The CPU table allows 8 s a period, so every whole-circuit
+bench overruns its minutes and its rows stand in signoff/pending.
 
 ## Tools
 
