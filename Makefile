@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff loop clean ctrl_tb
+.PHONY: all test layout extracted signoff loop clean ctrl_tb
 
 all: build/hatch_ctrl.vvp
 
@@ -13,11 +13,26 @@ build/hatch_ctrl.vvp: rtl/hatch_ctrl.sv
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+# drawn power stage: GDS for the sign-off and the committed picture doc/hatch_pwr.png
+layout: build/gds/hatch_pwr.gds
+
+build/gds/hatch_pwr.gds: layout/hatch_pwr.py cells/hatch_pwr.sp
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hatch_pwr.py
+
+# Magic's extraction of the drawn stage, with its fingers merged under the schematic's device
+# names, so the whole-circuit benches simulate one device for each schematic device and can probe it
+extracted: build/extracted/hatch_pwr_named.spice
+
+build/extracted/hatch_pwr_named.spice: build/gds/hatch_pwr.gds cells/hatch_pwr.sp hatch/annotate.py
+	signoff extract signoff/hatch_pwr.toml hatch_pwr
+	$(PYTHON) -m hatch.annotate build/extracted/hatch_pwr.spice cells/hatch_pwr.sp $@
+
+signoff: all layout extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # closed loop at 10 uW, typical corner, from power-down release
-loop: all
+loop: all layout extracted
 	signoff sim signoff/hatch.toml loop --corner typical
 
 clean:

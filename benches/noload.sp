@@ -42,17 +42,18 @@ Vms vst vst_dut 0
 + v(xdut.boost_b)={vstore/2} v(xdut.well_a)={vstore} v(xdut.well_b)={vstore}
 
 * DEVICE
+Xref vst 0 cap_cmim w=64.5u l=64.5u
 Xdut vin_dut vst_dut 0 pd ba bb ga_n gb_n seg1 seg0 hatch_pwr
 
 .control
+* steps capped at 0.5 ns: at fast, longer steps stall inside the kit buffer that drives BA
 save v(vin) v(vst) vmi#branch vms#branch v(xdut.ta) v(xdut.pa)
-save @n.xdut.xpua_s.nsg13_lv_pmos[cjd] @n.xdut.xpua_l.nsg13_lv_pmos[cjd] @n.xdut.xpda.nsg13_lv_nmos[cjd]
 let f = 2e6
 let period = 1/f
 let guard = 0.04/f
 let tstop = 10*period
 let tstep = period/200
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 0.5n
 
 * ENERGY OVER THE LAST 4 PERIODS
 let ta = tstop - 4*period
@@ -64,21 +65,13 @@ let e_cycle_pj = (e_vin + e_vst)/4*1e12
 let e_vin_pj = e_vin/4*1e12
 let e_vstore_pj = e_vst/4*1e12
 
-* BOTTOM PLATE
-* Wiring and Metal5 estimate plus the plate drivers' drain junctions over the
-* last period; their overlap to the driver gates is counted as gate drive.
-let t0 = tstop - period
-meas tran cj_pus avg @n.xdut.xpua_s.nsg13_lv_pmos[cjd] from=$&t0 to=$&tstop
-meas tran cj_pul avg @n.xdut.xpua_l.nsg13_lv_pmos[cjd] from=$&t0 to=$&tstop
-meas tran cj_pd avg @n.xdut.xpda.nsg13_lv_nmos[cjd] from=$&t0 to=$&tstop
-let cfly = 4*@c.xdut.xcfa1.c1[capacitance]
-let cbottom = @c.xdut.xcpar_pa.c1[capacitance] + cj_pus + cj_pul + cj_pd
-let bottom_pct = 100*cbottom/cfly
+* FLYING CAPACITANCE
+* From a reference unit across the storage bank, so the figure reads the same on every view.
+let cfly = 4*@c.xref.c1[capacitance]
 let cfly_pf = cfly*1e12
 set r_e10 = $&e_cycle_pj
 set r_ev10 = $&e_vin_pj
 set r_es10 = $&e_vstore_pj
-set r_bot = $&bottom_pct
 set r_cfly = $&cfly_pf
 
 * TOP PLATE BY CHARGE SHARING
@@ -89,7 +82,7 @@ alterparam gopen=0
 reset
 save v(xdut.ta) v(xdut.pa)
 let tstop = 4*period
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 0.5n
 let t0 = tstop - period
 let tpre = t0 + guard - 1n
 let tpost = t0 + period/2 - 1n
@@ -111,7 +104,7 @@ reset
 let period = 1/$r_f40
 let tstop = 16*period
 let tstep = period/200
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 0.5n
 let ta = tstop - 8*period
 let p_vin = v(vin)*vmi#branch
 let p_vst = v(vst)*vms#branch
@@ -126,12 +119,11 @@ let e_cycle_pj = $r_e10
 let e_vin_pj = $r_ev10
 let e_vstore_pj = $r_es10
 let top_pct = $r_top
-let bottom_pct = $r_bot
 let cfly_pf = $r_cfly
 let p_2mhz_nw = e_cycle_pj*1e-12*2e6*1e9
 print e_cycle_pj e_vin_pj e_vstore_pj p_2mhz_nw
 print e_cycle_full_pj f40_mhz p_40u_nw
-print top_pct bottom_pct cfly_pf
+print top_pct cfly_pf
 .endc
 
 .end

@@ -46,6 +46,7 @@ Rload vst 0 {rload}
 Xdut vin_dut vst 0 pd ba bb ga_n gb_n seg1 seg0 hatch_pwr
 
 .control
+* steps capped at 0.5 ns: at fast, longer steps stall inside the kit buffer that drives BA
 save v(vin) v(vst) vmi#branch v(xdut.ta) v(xdut.tb) v(xdut.pa) v(xdut.pb) v(xdut.boost_a) v(xdut.boost_b) v(xdut.pus_a) v(xdut.pus_b) v(xdut.pul_a) v(xdut.pul_b)
 set p_pair = $&pair
 set p_half = $&half
@@ -58,7 +59,7 @@ let period = 1/f
 let guard = 0.04/f
 let tstop = 20*period
 let tstep = period/100
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 0.5n
 let t0 = tstop - period
 let ta = tstop - 4*period
 let tbh = t0 + period/8
@@ -106,7 +107,7 @@ let f = 3.5e6
 let period = 1/f
 let tstop = 24*period
 let tstep = period/100
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 0.5n
 let ta = tstop - 4*period
 meas tran vind10 avg v(vin) from=$&ta to=$&tstop
 meas tran iind10 avg vmi#branch from=$&ta to=$&tstop
@@ -127,7 +128,7 @@ let period = 1/f
 let guard = 0.04/f
 let tstop = 40*period
 let tstep = period/100
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 0.5n
 let t0 = tstop - period
 let ta = tstop - 8*period
 let tbh = t0 + period/8
@@ -171,7 +172,7 @@ let f = 10e6
 let period = 1/f
 let tstop = 40*period
 let tstep = period/100
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 0.5n
 let ta = tstop - 8*period
 meas tran vind40 avg v(vin) from=$&ta to=$&tstop
 meas tran iind40 avg vmi#branch from=$&ta to=$&tstop

@@ -3,8 +3,10 @@ HATCH wake from power-down at 10 uW, input at Voc
 .include cells/hatch.sp
 .model hatch_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/hatch_ctrl.vvp"]
 
-* Whole-circuit runs: the kit's flip-flops and our regenerative cells stop with 'timestep too
-* small' at the default charge tolerance; chgtol=1e-16 keeps them going, at about 3x the time.
+* Whole-circuit runs: our regenerative cells stop with 'timestep too small' at the default
+* charge tolerance, so chgtol=1e-16. Gear, not trapezoidal integration: from VIN at Voc the
+* trapezoidal run stopped 0.3 us after release. ngspice cuts the truncation tolerance to 1 for
+* XSPICE devices; the analog default (xtrtol=7) made these runs stop at the oscillator's edges.
 .option chgtol=1e-16 klu
 
 .param power=10u

@@ -1,254 +1,246 @@
 .subckt hatch_clkgen VDD VSTORE VSS PD ACQ CLK VSN VSP WC1 WC0 BA BB GA_N GB_N SCK SEN SCLK
-* g = 5 % of T: a stage at twice the ring current reaches the next stage's
-* threshold in half a ring stage delay, and T is ten ring stage delays.
-* Only pull-ups are starved, so each pair of stages delays both edges of CLK by g.
-* VSN is not used: the NMOS side is never starved.
+* Timing in g = T/20 after each CLK edge: the other phase falls at 1 g, this phase rises
+* at 2 g, its window opens at 3 g and closes at 3 g + d, or at the phase's CLK edge when
+* continuous. Each delay is a copy of a hatch_osc ring stage (T/6 at the ring current,
+* same switches, same load) at 7 times its current, or for the window at a
+* code-selected current, followed by a reader like the ring's next stage, so g and d
+* track T and every gate downstream sees a square edge. A ring stage starts while its
+* input is still ramping, so a copy driven by a square edge takes about twice as long at
+* the same current; the line and window currents include that factor.
+
+* BIAS RESERVOIRS
+* A delay stage swings its starvers' common source node by about 0.3 V, which couples
+* through their gate capacitance into VSN and VSP and stretches its own delay
+XRN VSN VSS cap_cmim w=11.5u l=11.5u                                    ; 0.2 pF: a 1.6 fC kick moves VSN 8 mV
+XRP VSP VDD cap_cmim w=11.5u l=11.5u                                    ; on VDD, so VSP follows VCTL's ripple
 
 * INPUT
-XCKP clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                 ; one load on the oscillator output
-XCKN clk_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                 ; twice the minimum for its fan-out
+XCIp clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XCIn clk_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * GUARD LINE
-* c2k follows CLK k guards late; c1, c3, c5 are the inverted taps
-XG1i G1_p CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XG1s c1 VSP G1_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; twice the ring stage current: half a stage delay
-XG1n c1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; minimum: one gate load
-XG2i G2_p c1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XG2s c2 VSP G2_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
-XG2n c2 c1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-XG3i G3_p c2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XG3s c3 VSP G3_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
-XG3n c3 c2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-XG4i G4_p c3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XG4s c4 VSP G4_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
-XG4n c4 c3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-XG5i G5_p c4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XG5s c5 VSP G5_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
-XG5n c5 c4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-XG6i G6_p c5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XG6s c6 VSP G6_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
-XG6n c6 c5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-XG7i G7_p c6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XG7s c7 VSP G7_p VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                    ; same as G1
-XG7n c7 c6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-
-* SNAP
-* Each read tap gets an inverter and a starved feedback PMOS, which lifts the
-* tap at twice its ramp once the inverter trips, so the gates behind it see a
-* fast edge and the fight at the falling edge is bounded.
-XQ1p y1 c1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; twice the minimum NMOS for about equal edges
-XQ1n y1 c1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1                     ; long: the feedback PMOS overrides it
-XQ1f c1 y1 q1_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; twice the minimum NMOS for about equal edges
-XQ1g q1_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; own starving PMOS: a shared one would tie the high taps together
-XQ3p y3 c3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; twice the minimum NMOS for about equal edges
-XQ3n y3 c3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1                     ; long: the feedback PMOS overrides it
-XQ3f c3 y3 q3_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; twice the minimum NMOS for about equal edges
-XQ3g q3_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; own starving PMOS: a shared one would tie the high taps together
-XQ5p y5 c5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; twice the minimum NMOS for about equal edges
-XQ5n y5 c5 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1                     ; long: the feedback PMOS overrides it
-XQ5f c5 y5 q5_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; twice the minimum NMOS for about equal edges
-XQ5g q5_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; own starving PMOS: a shared one would tie the high taps together
-XQ6p y6 c6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; twice the minimum NMOS for about equal edges
-XQ6n y6 c6 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1                     ; long: the feedback PMOS overrides it
-XQ6f c6 y6 q6_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; twice the minimum NMOS for about equal edges
-XQ6g q6_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; own starving PMOS: a shared one would tie the high taps together
+* a1, a2, a3 follow CLK by 1, 2 and 3 g; starving devices at 7 times the ring
+* stage current (14 fingers against its 2)
+XL1p l1p CLK VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XL1ps x1 VSP l1p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14 ; seven ring starvers: a stage driven by a square edge takes twice a ring stage at equal current, so g = T/20
+XL1ns x1 VSN l1n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
+XL1n l1n CLK VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
+XR1p a1 x1 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1 ; the ring stage input: x1 sees a ring node load
+XR1n a1 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
+XL2p l2p a1 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XL2ps x2 VSP l2p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14
+XL2ns x2 VSN l2n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
+XL2n l2n a1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
+XR2p a2 x2 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1
+XR2n a2 x2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
+XL3p l3p a2 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XL3ps x3 VSP l3p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14
+XL3ns x3 VSN l3n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
+XL3n l3n a2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
+XR3p a3 x3 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1
+XR3n a3 x3 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
 
 * PHASES
-* BA from CLK + 2g to CLK fall + g; BB from CLK fall + 2g to CLK + g
-XBA1 ba_m c1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                   ; series pair, twice the width
-XBA2 BA c5 ba_m VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                    ; wide pass gate: the keepers are strong at ss, 0 C
-XBA3 BA c1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; twice the minimum for its fan-out
-XBA4 BA c5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; twice the minimum for its fan-out
-XBBp BB y3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                     ; drives the phase wire, about 20 fF
-XBBn BB y3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; twice the minimum for its fan-out
+* BA = a1 and a2, from 2 g after CLK rises to 1 g after it falls; BB = not a1 and not a2
+XBAp1 ba_n a1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XBAp2 ba_n a2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XBAn1 ba_n a1 ba_m VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBAn2 ba_m a2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBAip BA ba_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                 ; drives the phase wire and hatch_pwr, about 25 fF
+XBAin BA ba_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XBBp1 bb_m a1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1                 ; two in series drive the phase wire
+XBBp2 BB a2 bb_m VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
+XBBn1 BB a1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XBBn2 BB a2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
-* WINDOW CELLS
-* WC sets the charging current of the window node: 01 twice the ring stage
-* current (d = 5 %), 10 once (10 %), 11 half (20 %), 00 none (continuous).
-* The cells start charging 3g after a CLK edge and are idle around each CLK
-* rise, where the code changes, so a change never cuts a window.
-XWIp wc1_n WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1           ; static, on the code's own supply
-XWIn wc1_n WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum: one gate load
-XWJp wc0_n WC0 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1           ; twice the minimum NMOS for about equal edges
-XWJn wc0_n WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum: one gate load
-* a VSTORE-level gate turns the code PMOS fully off; the starving PMOS sit
-* next to the window node, so no precharged node dumps onto it
-* window A ramps from c7 falling
-XWAp ua c7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                     ; twice the minimum for its fan-out
-XWAn wa c7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-XWA5a ua5a WC1 ua VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XWA5b ua5b wc0_n ua5a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1              ; twice the minimum NMOS for about equal edges
-XWA5s wa VSP ua5b VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; 01: twice the stage current
-XWA10a ua10a wc1_n ua VDD sg13_lv_pmos w=0.3u l=0.13u ng=1              ; twice the minimum NMOS for about equal edges
-XWA10b ua10b WC0 ua10a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1             ; twice the minimum NMOS for about equal edges
-XWA10s wa VSP ua10b VDD sg13_lv_pmos w=2.4u l=0.3u ng=2                 ; 10: the stage current
-XWA20a ua20a wc1_n ua VDD sg13_lv_pmos w=0.3u l=0.13u ng=1              ; twice the minimum NMOS for about equal edges
-XWA20b ua20b wc0_n ua20a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1           ; twice the minimum NMOS for about equal edges
-XWA20s wa VSP ua20b VDD sg13_lv_pmos w=1.2u l=0.3u ng=1                 ; 11: half the stage current
-* window B ramps from c6 falling
-XWBp ub c6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                     ; twice the minimum for its fan-out
-XWBn wb c6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-XWB5a ub5a WC1 ub VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XWB5b ub5b wc0_n ub5a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1              ; twice the minimum NMOS for about equal edges
-XWB5s wb VSP ub5b VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                   ; 01: twice the stage current
-XWB10a ub10a wc1_n ub VDD sg13_lv_pmos w=0.3u l=0.13u ng=1              ; twice the minimum NMOS for about equal edges
-XWB10b ub10b WC0 ub10a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1             ; twice the minimum NMOS for about equal edges
-XWB10s wb VSP ub10b VDD sg13_lv_pmos w=2.4u l=0.3u ng=2                 ; 10: the stage current
-XWB20a ub20a wc1_n ub VDD sg13_lv_pmos w=0.3u l=0.13u ng=1              ; twice the minimum NMOS for about equal edges
-XWB20b ub20b wc0_n ub20a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1           ; twice the minimum NMOS for about equal edges
-XWB20s wb VSP ub20b VDD sg13_lv_pmos w=1.2u l=0.3u ng=1                 ; 11: half the stage current
-XQWAp ya wa VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; twice the minimum NMOS for about equal edges
-XQWAn ya wa VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1                    ; long: the feedback PMOS overrides it
-XQWAf wa ya qwa_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XQWAg qwa_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                 ; own starving PMOS: a shared one would tie the high taps together
-XQWBp yb wb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; twice the minimum NMOS for about equal edges
-XQWBn yb wb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1                    ; long: the feedback PMOS overrides it
-XQWBf wb yb qwb_f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XQWBg qwb_f VSP VDD VDD sg13_lv_pmos w=4.8u l=0.3u ng=4                 ; own starving PMOS: a shared one would tie the high taps together
+* WINDOW STAGE
+* a4 follows a2 by g + d: started one guard before the window opens at a3, so the
+* stage's own fixed delay (its leg drains charged by its own fingers, about g) drops out.
+* NMOS legs in ring starver fingers: 1 always, 2 for WC0, 9 for WC 01, 5 for WC 10, so
+* 12, 6 and 3 fingers give d of 5, 10 and 20 % of T; the PMOS legs carry a third more
+* (1, 3, 12, 7), as the VSP copy runs below VSN's current (its NMOS copy in hatch_osc
+* sits at a low Vds). Code switches sit next to x4 and the leg starvers behind them, so
+* a leg that is off leaves its drains off x4. WC 00 leaves the stage out (CONTINUOUS).
+XWIp wc0_n WC0 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1           ; static, on the code's own supply
+XWIn wc0_n WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XWJp wc1_n WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWJn wc1_n WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XWSp wp a2 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; carries up to 6 ring stage currents
+XWSn wn a2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
+XWPb x4 VSP wp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; fingers as in the ring starver
+XWP1 wq1 VSP wp VDD sg13_lv_pmos w=0.9u l=0.13u ng=3
+XWP1s x4 wc0_n wq1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWP2 wq2 VSP wp VDD sg13_lv_pmos w=3.6u l=0.13u ng=12
+XWP2a wq2a WC1 wq2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XWP2s x4 wc0_n wq2a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XWP3 wq3 VSP wp VDD sg13_lv_pmos w=2.1u l=0.13u ng=7
+XWP3a wq3a WC0 wq3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWP3s x4 wc1_n wq3a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XWNb x4 VSN wn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XWN1 wr1 VSN wn VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
+XWN1s x4 WC0 wr1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XWN2 wr2 VSN wn VSS sg13_lv_nmos w=2.7u l=0.13u ng=9
+XWN2a wr2a wc1_n wr2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XWN2s x4 WC0 wr2a VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XWN3 wr3 VSN wn VSS sg13_lv_nmos w=1.5u l=0.13u ng=5
+XWN3a wr3a wc0_n wr3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XWN3s x4 WC1 wr3a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XR4p a4 x4 VDD VDD sg13_lv_pmos w=1u l=0.6u ng=1                        ; twice the ring's: trips at mid-rail both ways
+XR4n a4 x4 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
+
+* CONTINUOUS
+* cont = WC 00, static on VSTORE; it stands in for the window stage's term
+XCNp1 cnm WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1
+XCNp2 cont WC0 cnm VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1
+XCNn1 cont WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XCNn2 cont WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * OUTPUT SWITCH WINDOWS
-* GA_N low while CLK, c6 and not wa; GB_N low while not CLK, c5 and not wb
-XGAp1 GA_N CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                 ; drives the window wire, about 25 fF
-XGAp2 GA_N c6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; twice the minimum for its fan-out
-XGAp3 GA_N ya VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; twice the minimum for its fan-out
-XGAn1 GA_N CLK ga_m1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1              ; three in series
-XGAn2 ga_m1 c6 ga_m2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1              ; 1.5 times the pull-up for the three-high stack
-XGAn3 ga_m2 ya VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1                ; 1.5 times the pull-up for the three-high stack
-XGBp1 GB_N clk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1               ; drives the window wire, about 25 fF
-XGBp2 GB_N c5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; twice the minimum for its fan-out
-XGBp3 GB_N yb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; twice the minimum for its fan-out
-XGBn1 GB_N clk_n gb_m1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1            ; three in series
-XGBn2 gb_m1 c5 gb_m2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1              ; 1.5 times the pull-up for the three-high stack
-XGBn3 gb_m2 yb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1                ; 1.5 times the pull-up for the three-high stack
+* GA_N low while CLK, a3 and (not a4 or cont); GB_N low while not CLK, not a3 and (a4 or
+* cont). A VSTORE-level cont turns its VCTL-source PMOS fully off.
+XA3p a3_n a3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XA3n a3_n a3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XA4p a4_n a4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XA4n a4_n a4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XGAp1 GA_N CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGAp2 GA_N a3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGAp3 GA_N a4_n gap VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGAp4 gap cont VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGAn1 GA_N CLK ga_m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1               ; three in series drive the window wire, about 25 fF
+XGAn2 ga_m1 a3 ga_m2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XGAn3 ga_m2 a4_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XGAn4 ga_m2 cont VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XGBp1 GB_N clk_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGBp2 GB_N a3_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGBp3 GB_N a4 gbp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGBp4 gbp cont VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGBn1 GB_N clk_n gb_m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XGBn2 gb_m1 a3_n gb_m2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XGBn3 gb_m2 a4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XGBn4 gb_m2 cont VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * PRESCALER
-* Ripple toggles, static: pass gates into a latch each, keepers. The pass
-* gates are wide: a long lv NMOS keeper is not weak at ss, 0 C (halo). The
-* state steps on each CLK rise; SCK = state 11, SEN = 8 to 10, SCLK = 9.
-* ACQ gates the clocks of q2 and q3 and holds them at 10, so the lower
-* pair alone counts by 4 and the same decode serves both. ACQ changes only
-* at an SCK rise, where q1 = 1 and q2 = 0, so neither gated clock moves.
-XAIp acq_n ACQ VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1           ; twice the minimum NMOS for about equal edges
-XAIn acq_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; minimum: one gate load
-* clock of q2: not q1 and not ACQ
-XK2p1 k2_m q1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XK2p2 k2 ACQ k2_m VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XK2n1 k2 q1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; minimum: one gate load
-XK2n2 k2 ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; minimum: one gate load
-XK2ip k2_n k2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XK2in k2_n k2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-* clock of q3: not q2 or ACQ
-XK3p1 k3 q2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; twice the minimum NMOS for about equal edges
-XK3p2 k3 acq_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; twice the minimum NMOS for about equal edges
-XK3n1 k3 q2 k3_m VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; minimum: one gate load
-XK3n2 k3_m acq_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1              ; minimum: one gate load
-XK3ip k3_n k3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XK3in k3_n k3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-* q0: master open while CLK is low
-XT0mn m0 clk_n q0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                  ; wide pass gate: the keepers are strong at ss, 0 C
-XT0mp m0 CLK q0 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                    ; wide pass gate: the keepers are strong at ss, 0 C
-XT0ip mb0 m0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XT0in mb0 m0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; minimum: one gate load
-XT0kp m0 mb0 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
-XT0kn m0 mb0 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
-XT0sn s0 CLK mb0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                   ; wide pass gate: the keepers are strong at ss, 0 C
-XT0sp s0 clk_n mb0 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                 ; wide pass gate: the keepers are strong at ss, 0 C
-XT0jp q0_n s0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XT0jn q0_n s0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-XT0lp s0 q0_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
-XT0ln s0 q0_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak keeper: the pass gate overrides it
-XT0op q0 q0_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XT0on q0 q0_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-* q1: master open while q0_n is low
-XT1mn m1 q0 q1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                     ; wide pass gate: the keepers are strong at ss, 0 C
-XT1mp m1 q0_n q1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                   ; wide pass gate: the keepers are strong at ss, 0 C
-XT1ip mb1 m1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XT1in mb1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; minimum: one gate load
-XT1kp m1 mb1 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
-XT1kn m1 mb1 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
-XT1sn s1 q0_n mb1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                  ; wide pass gate: the keepers are strong at ss, 0 C
-XT1sp s1 q0 mb1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                    ; wide pass gate: the keepers are strong at ss, 0 C
-XT1jp q1_n s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XT1jn q1_n s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-XT1lp s1 q1_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
-XT1ln s1 q1_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak keeper: the pass gate overrides it
-XT1op q1 q1_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XT1on q1 q1_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-* q2: master open while k2 is low
-XT2mn m2 k2_n q2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                   ; wide pass gate: the keepers are strong at ss, 0 C
-XT2mp m2 k2 q2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                     ; wide pass gate: the keepers are strong at ss, 0 C
-XT2ip mb2 m2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XT2in mb2 m2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; minimum: one gate load
-XT2kp m2 mb2 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
-XT2kn m2 mb2 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
-XT2sn s2 k2 mb2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                    ; wide pass gate: the keepers are strong at ss, 0 C
-XT2sp s2 k2_n mb2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                  ; wide pass gate: the keepers are strong at ss, 0 C
-XT2jp q2_n s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XT2jn q2_n s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-XT2lp s2 q2_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
-XT2ln s2 q2_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak keeper: the pass gate overrides it
-XT2op q2 q2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XT2on q2 q2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-* q3: master open while k3 is low
-XT3mn m3 k3_n q3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                   ; wide pass gate: the keepers are strong at ss, 0 C
-XT3mp m3 k3 q3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                     ; wide pass gate: the keepers are strong at ss, 0 C
-XT3ip mb3 m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XT3in mb3 m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; minimum: one gate load
-XT3kp m3 mb3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                     ; weak keeper: the pass gate overrides it
-XT3kn m3 mb3 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                     ; weak keeper: the pass gate overrides it
-XT3sn s3 k3 mb3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                    ; wide pass gate: the keepers are strong at ss, 0 C
-XT3sp s3 k3_n mb3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1                  ; wide pass gate: the keepers are strong at ss, 0 C
-XT3jp q3_n s3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XT3jn q3_n s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-XT3lp s3 q3_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1                    ; weak keeper: the pass gate overrides it
-XT3ln s3 q3_n VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1                    ; weak keeper: the pass gate overrides it
-XT3op q3 q3_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XT3on q3 q3_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-* hold at 10 while acquiring: q2 slave low, q3 master low (its slave is open)
-XH2 s2 ACQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; twice the minimum for its fan-out
-XH3 m3 ACQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; twice the minimum for its fan-out
+* Ripple toggles: s_k toggles as its clock rises and m_k follows it while the clock is
+* low, so (s1, m1) step once a period and (s2, m3) once every four. Keepers are clocked
+* inverters, off while their pass gate writes: a ratioed keeper that a pass gate beats at
+* ss, 0 C is too weak at ff, 70 C, and the reverse, since long lv devices have low
+* thresholds. Each slave node is driven while its master is open, so it feeds the master.
+* q0: toggles on every CLK rise
+XT0mn m0 clk_n s0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT0mp m0 CLK s0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT0ip mb0 m0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0in mb0 m0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT0kp1 km0p mb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0kp2 m0 clk_n km0p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0kn2 m0 CLK km0n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT0kn1 km0n mb0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT0sn s0 CLK mb0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT0sp s0 clk_n mb0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT0jp sb0 s0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0jn sb0 s0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT0lp1 ks0p sb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0lp2 s0 CLK ks0p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT0ln2 s0 clk_n ks0n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT0ln1 ks0n sb0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* q1: toggles every second period; m1 follows one period later
+XT1mn m1 s0 s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT1mp m1 sb0 s1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT1ip mb1 m1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1in mb1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT1kp1 km1p mb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1kp2 m1 s0 km1p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1kn2 m1 sb0 km1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT1kn1 km1n mb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT1sn s1 sb0 mb1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT1sp s1 s0 mb1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT1jp sb1 s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1jn sb1 s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT1lp1 ks1p sb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1lp2 s1 sb0 ks1p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT1ln2 s1 s0 ks1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT1ln1 ks1n sb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* clock of q2: s1 or ACQ. ACQ changes just after an SCK rise, when s1 is high, so
+* freezing and releasing q2 and q3 make no edge; frozen, they rest where m3 is low.
+XK2p1 k2m s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK2p2 k2_n ACQ k2m VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; a VSTORE-level high turns it fully off
+XK2n1 k2_n s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XK2n2 k2_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XK2ip k2 k2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK2in k2 k2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* q2: toggles every fourth period
+XT2mn m2 k2_n s2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT2mp m2 k2 s2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT2ip mb2 m2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2in mb2 m2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2kp1 km2p mb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2kp2 m2 k2_n km2p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2kn2 m2 k2 km2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2kn1 km2n mb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2sn s2 k2 mb2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT2sp s2 k2_n mb2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT2jp sb2 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2jn sb2 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2lp1 ks2p sb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2lp2 s2 k2 ks2p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT2ln2 s2 k2_n ks2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2ln1 ks2n sb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* q3: toggles every eighth period; m3 follows four periods later
+XT3mn m3 sb2 s3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT3mp m3 s2 s3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT3ip mb3 m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3in mb3 m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3kp1 km3p mb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3kp2 m3 sb2 km3p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3kn2 m3 s2 km3n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3kn1 km3n mb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3sn s3 s2 mb3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT3sp s3 sb2 mb3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT3jp sb3 s3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3jn sb3 s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3lp1 ks3p sb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3lp2 s3 s2 ks3p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XT3ln2 s3 sb2 ks3n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3ln1 ks3n sb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * DECODE
-XGp1 g_n q3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; twice the minimum NMOS for about equal edges
-XGp2 g_n q2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XGn1 g_n q3 g_m VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; minimum: one gate load
-XGn2 g_m q2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; minimum: one gate load
-XGip g g_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; twice the minimum NMOS for about equal edges
-XGin g g_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                    ; minimum: one gate load
-* sck_n = not (g and q1 and q0)
-XCp1 sck_n g VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XCp2 sck_n q1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XCp3 sck_n q0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XCn1 sck_n g sc_m1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                 ; twice the minimum for its fan-out
-XCn2 sc_m1 q1 sc_m2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; twice the minimum for its fan-out
-XCn3 sc_m2 q0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                  ; twice the minimum for its fan-out
-XCip sck_v sck_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1               ; twice the minimum NMOS for about equal edges
-XCin sck_v sck_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1              ; minimum: one gate load
-* SCLK = g and not q1 and q0
-XLp1 sclk_n g VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; twice the minimum NMOS for about equal edges
-XLp2 sclk_n q1_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1               ; twice the minimum NMOS for about equal edges
-XLp3 sclk_n q0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; twice the minimum NMOS for about equal edges
-XLn1 sclk_n g sl_m1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; twice the minimum for its fan-out
-XLn2 sl_m1 q1_n sl_m2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1              ; twice the minimum for its fan-out
-XLn3 sl_m2 q0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                  ; twice the minimum for its fan-out
-XLip SCLK sclk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1               ; twice the minimum for its fan-out
-XLin SCLK sclk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1               ; twice the minimum for its fan-out
-* SEN = g and not (q1 and q0)
-XEp1 sen_n g VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; twice the minimum NMOS for about equal edges
-XEp2 se_m q1_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; twice the minimum NMOS for about equal edges
-XEp3 sen_n q0_n se_m VDD sg13_lv_pmos w=0.3u l=0.13u ng=1               ; twice the minimum NMOS for about equal edges
-XEn1 sen_n g se_n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                 ; twice the minimum for its fan-out
-XEn2 se_n1 q1_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; twice the minimum for its fan-out
-XEn3 se_n1 q0_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; twice the minimum for its fan-out
-XEip SEN sen_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                 ; twice the minimum for its fan-out
-XEin SEN sen_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                 ; twice the minimum for its fan-out
+* Four-period slots j = 0 to 3 carry (s2, m3) = 10, 01, 11, 00. act is slot 2 or ACQ;
+* in an active slot SEN = not s1 or m1 (periods 1 to 3), SCLK = not s1 and m1 (period 2).
+* SCK rises with m3 falling at the end of slot 2, or with s1 while acquiring.
+XDAp1 dam s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDAp2 dam m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDAp3 act_n ACQ dam VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDAn1 act_n s2 dan VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDAn2 dan m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDAn3 act_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* SEN = not (act_n or (s1 and mb1))
+XDEp1 dem act_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                ; two in series drive SEN, about 13 fF
+XDEp2 SEN s1 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XDEp3 SEN mb1 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XDEn1 SEN act_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDEn2 SEN s1 den VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XDEn3 den mb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* SCLK = not (act_n or s1 or mb1)
+XDLp1 dlm1 act_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1                 ; three in series drive SCLK, about 13 fF
+XDLp2 dlm2 s1 dlm1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDLp3 SCLK mb1 dlm2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDLn1 SCLK act_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDLn2 SCLK s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDLn3 SCLK mb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* sck_v = not (m3 or (sb1 and ACQ))
+XDKp1 dkm m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDKp2 sck_v sb1 dkm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDKp3 sck_v ACQ dkm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDKn1 sck_v m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDKn2 sck_v sb1 dkn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDKn3 dkn ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDKip sck_n sck_v VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XDKin sck_n sck_v VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * SCK LEVEL SHIFTER
-* With VCTL at 0 both inputs are off and PD holds SCK low; while VCTL rises
-* sck_n rises with it, as the decode inputs start low, and keeps SCK low.
-XSXp sck_x SCK VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1             ; long: the VCTL-level NMOS wins at ss, 0 C
-XSYp SCK sck_x VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1             ; long: the VCTL-level NMOS wins at ss, 0 C
-XSXn sck_x sck_v VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1               ; wide pass gate: the keepers are strong at ss, 0 C
-XSYn SCK sck_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                 ; wide pass gate: the keepers are strong at ss, 0 C
+* With VCTL at 0 both inputs are off and PD holds SCK low.
+XSXp sck_x SCK VSTORE VSTORE sg13_lv_pmos w=0.15u l=3u ng=1             ; long: the VCTL-level NMOS wins at ss, 0 C, where a 1 um one held both nodes mid-rail
+XSYp SCK sck_x VSTORE VSTORE sg13_lv_pmos w=0.15u l=3u ng=1
+XSXn sck_x sck_v VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1                ; Vgs = VCTL only
+XSYn SCK sck_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XSPD SCK PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; SCK low in power-down
 .ends

@@ -95,15 +95,6 @@ Xcfb2 TB PB cap_cmim w=64.5u l=64.5u                                   ; 6.2 pF 
 Xcfb3 TB PB cap_cmim w=64.5u l=64.5u                                   ; 6.2 pF unit, four a phase for 25 pF, matched for the common centroid
 Xcfb4 TB PB cap_cmim w=64.5u l=64.5u                                   ; 6.2 pF unit, four a phase for 25 pF, matched for the common centroid
 
-* PLATE PARASITICS
-* Estimates until extraction. cap_cmim has no bottom-plate parasitic, so the
-* Metal5 plate (16,600 um2 at 7.1 aF/um2) and its wiring go on PA and PB. The
-* switch junctions come with the device models, so only top-plate wiring is added.
-Xcpar_ta TA VSS cparasitic c=40f                                       ; top-plate wiring to both switches
-Xcpar_tb TB VSS cparasitic c=40f                                       ; top-plate wiring to both switches
-Xcpar_pa PA VSS cparasitic c=130f                                      ; Metal5 bottom plate 118 fF and its wiring
-Xcpar_pb PB VSS cparasitic c=130f                                      ; Metal5 bottom plate 118 fF and its wiring
-
 * GATE BOOST
 * Auxiliary cross-coupled doubler. Its top nodes swing VIN to 2 VIN and carry
 * only gate load, so the input switch keeps Vgs near VIN at the end of its phase.

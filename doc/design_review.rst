@@ -3,8 +3,8 @@ Design review
 
 This is the one review table of HATCH. It holds the findings of the plan's first review (R1 to
 R14), the cases of the second review of the plan (C1, C2), the findings on the plan as amended
-after the first transistor cut (S1 to S5), and the faults that the first cut's own runs showed
-(F1 to F7). Each row gives the failing case, its severity, the fix or the reason for none, and
+after the first transistor cut (S1 to S5), and the faults that our own runs showed
+(F1 to F11). Each row gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Figures are in the README's results table, with the run that
 made them.
 
@@ -154,7 +154,9 @@ Review of the amended plan
      - High
      - hatch_pwr takes PD and forces its park state; the header in hatch_bias has its gate at
        VIN in power-down from an inverter supplied by VIN; VCTL is clamped to VSS.
-     - pdleak at fast with Cin at Voc, VCTL unforced; pwrleak; biasstart (iin_pd_na).
+     - pdleak at fast with Cin at Voc, VCTL unforced; pwrleak; biasstart (iin_pd_na); the
+       planted fault tests/faults/header_gate_on_vstore.patch (the gate inverter on VSTORE) makes
+       header_pd_current read 16.3 nA against 3 at fast (signoff sim biasstart on a patched copy).
    * - S2
      - The output switches' gate rail floats near VSTORE, so a closing window leaves the switch
        not fully off as BA falls and storage charge flows back.
@@ -233,3 +235,30 @@ Findings of the first transistor cut
      - Acquisition by halving at CLK/4 after waiting at the top level for VIN to fall below its
        pair; the loop figure is taken over the last 4 sense periods.
      - loop (loop_typical, loop); tests/ctrl/loop_tb.sv.
+   * - F8
+     - Gear integration at reltol 1e-4 delivered 3.6 % less charge to storage than a
+       trapezoidal run at 1e-5 on the power stage alone, so PCE read low.
+     - Medium
+     - The PCE benches' runs use trapezoidal integration (within 0.1 % at 1e-4, and faster);
+       from VIN at Voc it stops at release, so loop and wake keep gear.
+     - doc/failures.md (whole-circuit simulation); pce10.
+   * - F9
+     - Magic's extraction of the drawn stage gives each finger its own device (278 against
+       124), which adds to every whole-circuit run, and renames the devices the benches probe.
+     - Medium
+     - hatch/annotate.py merges parallel fingers under the schematic's names and keeps all of
+       Magic's capacitance (make extracted); signoff/hatch.toml simulates that netlist.
+     - tests/test_annotate.py; reverse on the extracted view.
+   * - F10
+     - The drawn stage's wiring doubled its no-load energy per cycle (1.62 against 0.80 pJ at
+       typical, first layout cut).
+     - High
+     - Flying units in a pinwheel, facing device lines with shared channels: 1.20, 1.24 and
+       1.67 pJ at typical, slow and fast (open at fast).
+     - signoff/hatch_pwr.toml (drawn_cycle_energy).
+   * - F11
+     - The three-stage ring died at FC 0 at typical and fast: short input devices conducted
+       on both sides of a stage at ff, 70 C.
+     - High
+     - Long ring input devices; range 700:1.
+     - osc (osc_low, osc_first_edge) at every corner.

@@ -9,11 +9,13 @@ import numpy as np
 
 from hatch import levels
 from hatch.measure import MeasureError, held, mean, pce, read_wrdata, rising_edges, whole_periods
-from hatch.search import fit_law, frequency_for_current, level_step, nearest_level
+from hatch.search import fit_law, frequency_for_current, level_step, nearest_level, settled_after
 
 ROOT = Path(__file__).resolve().parents[1]
-SETTLE_PERIODS = 12                # measured run, from the start of switching
-MEASURE_PERIODS = 12
+SETTLE_PERIODS = 8                 # measured run, from the clock's settling
+MEASURE_PERIODS = 10
+OSC_RELEASE = 0.105e-6             # power-down release in the oscillator deck
+TOP_RELEASE = 0.205e-6             # and in the run of the top
 VIN_TOLERANCE = 5e-3               # one level moves VIN by about 3 mV
 VSTORE_TOLERANCE = 3e-3
 CIN = "w=816u l=816u"              # 1 nF
@@ -57,19 +59,32 @@ quit
 # OSCILLATOR LAW
 
 OSC_DECK = """\
-* oscillator law at FC {code}
+* oscillator law at FC {code}, loaded by the clock generator
 .include {header}
 .include {netlist}
-.option chgtol=1e-16
+.option chgtol=1e-16 method=trap
 Vin vin 0 {vdd}
 Vstore vstore 0 {vstore}
+* power-down and the code from storage-level sources with 10 ns edges behind 10 kohm
 Vpd pd_drive 0 pwl(0 {vstore} 0.1u {vstore} 0.11u 0)
-Rpd pd_drive pd 1k
+Rpd pd_drive pd 10k
+Xload_pd pd 0 cparasitic c=10f
 Xbias vstore vin 0 pd ib 0 vctl hatch_bias
 Xosc vctl 0 pd ib {code_pins} clk vsn vsp hatch_osc
 {code_sources}
-* next stage: the clock generator's input and its wire
-Xload clk 0 cparasitic c=10f
+* next stage: the clock generator at the level's window code, its phase and window wires
+* loaded with the power stage's input gates
+Xclkgen vctl vstore 0 pd 0 clk vsn vsp wc1 wc0 ba bb ga_n gb_n sck sen sclk hatch_clkgen
+Vwc1 wc1 0 {wc1}
+Vwc0 wc0 0 {wc0}
+Xload_ba ba 0 cparasitic c=20f
+Xload_bb bb 0 cparasitic c=20f
+Xload_ga ga_n 0 cparasitic c=22f
+Xload_gb gb_n 0 cparasitic c=22f
+Xload_sen sen 0 cparasitic c=10f
+Xload_sclk sclk 0 cparasitic c=10f
+Xload_sck sck 0 cparasitic c=5f
+Xload_clk clk 0 cparasitic c=5f
 """ + CONTROL
 
 
@@ -79,7 +94,7 @@ PWR_DECK = """\
 * power stage at {frequency_mhz:.4g} MHz, input and storage at their pair
 .include {header}
 .include {netlist}
-.option chgtol=1e-16
+.option chgtol=1e-16 method=trap
 Vin vin_source 0 {vdd}
 Vin_meter vin_source vin 0
 Vstore vstore 0 {vstore}
@@ -108,7 +123,9 @@ TOP_DECK = """\
 .include {root}/cells/hatch_core.sp
 .include {root}/cells/hatch.sp
 .model hatch_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{root}/build/hatch_ctrl.vvp"]
-.option chgtol=1e-16 klu
+* Trapezoidal integration: it conserves the flying capacitors' charge that gear's damping loses
+* (3.6 % of the delivered charge at reltol 1e-4 on the power stage alone), in half the time.
+.option chgtol=1e-16 klu method=trap
 
 * SOURCE AND INPUT CAPACITOR AT THE PAIR
 Vsource voc 0 {voc}
@@ -123,23 +140,25 @@ Rload store 0 {r_load}
 {dut}
 * PINS
 * The operating point is taken in power-down; the controller's model gets its reset edge from
-* a 2 ns dip, and the macro wakes at 0.2 us.
+* a 2 ns dip, and the macro wakes at 0.2 us. ngspice cuts the truncation tolerance to 1 for
+* XSPICE devices; xtrtol=7 keeps the analog default, as the controller's outputs are static here.
 Vpd_drive pd_drive 0 pwl(0 {vstore} 1n {vstore} 1.2n 0 3n 0 3.2n {vstore} 0.2u {vstore} 0.21u 0)
 Xpd_buffer pd pd_drive store 0 sg13g2_buf_1
 Vforce force 0 {vstore}
 {lvl_sources}
 .ic v(input)={vdd} v(store)={vstore}
-""" + CONTROL
+""" + CONTROL.replace("set wr_singlescale\n", "set wr_singlescale\nset xtrtol=7\n")
 
 
 def code_sources(prefix, value, width, vstore):
-    """Static code pins through a 1 kohm source, most significant first."""
+    """Static code pins through a 10 kohm source with its wire, most significant first."""
     pins = [f"{prefix}{bit}" for bit in reversed(range(width))]
     lines = []
     for bit in range(width):
         high = (value >> bit) & 1
         lines.append(f"V{prefix}{bit} {prefix}{bit}_source 0 {vstore if high else 0}")
-        lines.append(f"R{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k")
+        lines.append(f"R{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 10k")
+        lines.append(f"Xload_{prefix}{bit} {prefix}{bit} 0 cparasitic c=5f")
     return " ".join(pins), "\n".join(lines)
 
 
@@ -158,6 +177,7 @@ class Bench:
         self.current = self.vdd / self.r_source
         self.cpu = 0.0
         self.periods = 0
+        self.clock_start = 0.0
 
     def simulate(self, name, text, waves, names):
         data, cpu = run_deck(self.folder, name, text, waves, names)
@@ -166,22 +186,26 @@ class Bench:
 
     # PREDICTION FROM BLOCKS
 
-    def oscillator_law(self, codes):
+    def oscillator_law(self, codes, windowed):
         frequencies = []
+        wc = self.vstore if windowed else 0
         for code in codes:
             pins, sources = code_sources("fc", code, 6, self.vstore)
             guess = levels.guess_frequency(code)
-            stop = 15e-6 + 8 / guess
+            stop = 10e-6 + 6 / guess
             text = OSC_DECK.format(code=code, header=self.header, netlist=self.netlist,
                                    vdd=self.vdd, vstore=self.vstore, code_pins=pins,
-                                   code_sources=sources, saves="v(clk)", waves=f"osc{code}.txt",
+                                   code_sources=sources, wc1=wc, wc0=wc, saves="v(clk)",
+                                   waves=f"osc{code}.txt",
                                    step=f"{1 / guess / 200:.4g}", stop=f"{stop:.4g}")
             data = self.simulate(f"osc{code}", text, f"osc{code}.txt", ["v(clk)"])
             edges = rising_edges(data["time"], data["v(clk)"], self.vdd / 2)
             if len(edges) < 4:
                 raise MeasureError(f"oscillator at FC {code}: {len(edges)} edges, 4 needed")
             frequencies.append((len(edges[-4:]) - 1) / (edges[-1] - edges[-4]))
-            print(f"block oscillator FC {code}: {frequencies[-1] / 1e6:.4g} MHz", file=sys.stderr)
+            self.clock_start = max(self.clock_start, settled_after(list(edges)) - OSC_RELEASE)
+            print(f"block oscillator FC {code}: {frequencies[-1] / 1e6:.4g} MHz, settled "
+                  f"{self.clock_start * 1e6:.3g} us after release", file=sys.stderr)
         return fit_law(codes, frequencies)
 
     def stage_current(self, frequency, windowed):
@@ -197,11 +221,11 @@ class Bench:
                                a_width=width, ga_on=2 * guard, gb_on=half + 2 * guard,
                                window=window, saves="v(ba) i(vin_meter)",
                                waves=f"stage{frequency / 1e6:.4g}.txt",
-                               step=f"{period / 200:.4g}", stop=f"{24 * period:.4g}")
+                               step=f"{period / 200:.4g}", stop=f"{16 * period:.4g}")
         data = self.simulate(f"stage{frequency / 1e6:.4g}", text, f"stage{frequency / 1e6:.4g}.txt",
                              ["v(ba)", "i(vin_meter)"])
         edges = rising_edges(data["time"], data["v(ba)"], self.vdd / 2)
-        first, last = whole_periods(edges, 10 * period, 12, data["time"][-1])
+        first, last = whole_periods(edges, 6 * period, 8, data["time"][-1])
         drawn = mean(data["time"], data["i(vin_meter)"], first, last)
         print(f"block stage at {frequency / 1e6:.4g} MHz: {drawn * 1e6:.4g} uA", file=sys.stderr)
         return drawn
@@ -212,8 +236,9 @@ class Bench:
         charge = levels.C_FLY * (2 * self.vdd - self.vstore)
         wanted = self.current / (2 * eta * charge)
         centre = int(round(levels.guess_code(wanted)))
-        codes = sorted({max(0, min(63, centre + offset)) for offset in (-6, 0, 6)})
-        law = self.oscillator_law(codes)
+        # two codes either side of the guess: the law is read locally, as the range steps bend it
+        codes = sorted({max(0, min(63, centre + offset)) for offset in (-3, 3)})
+        law = self.oscillator_law(codes, windowed)
         points = [(f, self.stage_current(f, windowed)) for f in (wanted / 1.3, wanted * 1.3)]
         frequency = frequency_for_current(points, self.current)
         fc_frequency = lambda level: law[0] * law[1] ** levels.codes(level)[0]
@@ -239,8 +264,9 @@ class Bench:
             extra = []
             phase = "xdut.xtop.xcore.ba"
         names = ["v(vin)", "i(vin_meter)", "v(store)", "i(vout_meter)", f"v({phase})"] + extra
-        # bias start and first edge, then the settling and measured periods
-        stop = 0.2e-6 + 12e-6 + 1.15 * (SETTLE_PERIODS + MEASURE_PERIODS + 2) / frequency
+        # the clock's start as the oscillator block showed it, then the settling and measured periods
+        ready = TOP_RELEASE + self.clock_start
+        stop = ready + 1.15 * (SETTLE_PERIODS + MEASURE_PERIODS + 2) / frequency
         name = f"top_level{level}"
         text = TOP_DECK.format(title=f"level {level} at {self.power * 1e6:g} uW", header=self.header,
                                netlist=self.netlist, root=ROOT, voc=2 * self.vdd,
@@ -254,7 +280,11 @@ class Bench:
         edges = rising_edges(time, data[f"v({phase})"], self.vdd / 2)
         if len(edges) < 3:
             raise MeasureError(f"level {level}: the power stage never switched")
-        first, last = whole_periods(edges, edges[SETTLE_PERIODS] - 1e-12, MEASURE_PERIODS, time[-1])
+        settled = edges[edges >= ready]
+        if len(settled) <= SETTLE_PERIODS:
+            raise MeasureError(f"level {level}: {len(settled)} phase edges after the clock settled, "
+                               f"{SETTLE_PERIODS + 1} needed before the measured periods")
+        first, last = whole_periods(edges, settled[SETTLE_PERIODS] - 1e-12, MEASURE_PERIODS, time[-1])
         self.periods += len(edges)
         result = {"level": level, "cpu_s_per_period": (self.cpu - cpu_before) / len(edges)}
         result["vin"] = mean(time, data["v(vin)"], first, last)

@@ -52,3 +52,18 @@ def level_step(deviation, volts_per_level):
     if not (volts_per_level > 0):
         raise MeasureError(f"input step per level {volts_per_level!r} V is not positive")
     return int(round(deviation / volts_per_level))
+
+
+def settled_after(edges, tolerance=0.03, tail=3):
+    """First edge from which every period lies within tolerance of the mean of the last tail."""
+    if len(edges) < tail + 2:
+        raise MeasureError(f"{len(edges)} edges: at least {tail + 2} needed to see the clock settle")
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    if any(not (math.isfinite(period) and period > 0) for period in periods):
+        raise MeasureError("edges are not in rising order")
+    final = sum(periods[-tail:]) / tail
+    off = [index for index, period in enumerate(periods) if abs(period - final) > tolerance * final]
+    start = off[-1] + 1 if off else 0
+    if start > len(periods) - tail:
+        raise MeasureError("the clock has not settled by the end of the record")
+    return edges[start]

@@ -7,25 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from hatch.measure import MeasureError
+from hatch.netlist import logical_lines
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LIMIT = 1.5                        # the kit's lv limit across any two terminals
 
 
 # NETLIST
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
 
 def subcircuits(text):
     """name -> (ports, [(instance, nodes, master)]) of every X instance in each subcircuit."""

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from hatch.measure import MeasureError
-from hatch.search import fit_law, frequency_for_current, level_step, nearest_level
+from hatch.search import fit_law, frequency_for_current, level_step, nearest_level, settled_after
 
 
 def test_law_from_three_codes():
@@ -55,3 +55,23 @@ def test_level_step_sign_and_size():
     assert level_step(-6.2e-3, 3e-3) == -2
     with pytest.raises(MeasureError):
         level_step(5e-3, 0.0)
+
+
+def test_settling_of_a_clock_that_speeds_up_and_one_that_slows_down():
+    edges = [0.0]
+    for period in (4.0, 2.0, 1.1, 1.0, 1.0, 1.0, 1.0):
+        edges.append(edges[-1] + period)
+    assert settled_after(edges) == pytest.approx(edges[3])
+    edges = [0.0]
+    for period in (0.5, 0.8, 1.0, 1.0, 1.0, 1.0):
+        edges.append(edges[-1] + period)
+    assert settled_after(edges) == pytest.approx(edges[2])
+
+
+def test_settling_refuses_a_short_or_unsettled_or_garbled_record():
+    with pytest.raises(MeasureError, match="needed"):
+        settled_after([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_after([0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 9.0])
+    with pytest.raises(MeasureError, match="rising order"):
+        settled_after([0.0, 1.0, 3.0, 2.0, 4.0, 5.0])

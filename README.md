@@ -9,10 +9,12 @@ segment codes so that the harvester stays at its paired voltage (0.55/1.0, 0.60/
 0.65/1.2 V). The main figure is power conversion efficiency at 10 uW available.
 
 Every analog block is hand-written SPICE at transistor level, the controller is synthesisable
-SystemVerilog that runs inside ngspice through d_cosim, and no block is drawn yet. The
-oscillator, clock generator and comparator run on VCTL, taken from VIN through a header that
-power-down cuts, so their switching costs VIN^2 instead of VSTORE^2 per unit of capacitance;
-level shifters carry SCK, CMP, SEN and the windows into the storage domain. The technique is
+SystemVerilog that runs inside ngspice through d_cosim, and the power stage is drawn: a
+klayout.db script places the kit's PCells, and every whole-circuit bench simulates its
+extracted netlist. The oscillator, clock generator and comparator run on VCTL, taken from VIN
+through a header that power-down cuts, so their switching costs VIN^2 instead of VSTORE^2 per
+unit of capacitance; level shifters carry SCK, CMP, SEN and the windows into the storage
+domain. The technique is
 that of "An Input Power-Aware Maximum Efficiency Tracking Technique for Energy Harvesting in
 IoT Applications": discontinuous charging in the clock non-overlap window (Chapter 5), the
 cross-coupled doubler whose auxiliary pair boosts the input-switch gates (Section 7.2.2) and
@@ -27,7 +29,7 @@ Harvester Outputs" (Sections 3.3 and 4.2).
   |          ^ SEN, SCLK                                                                   |
   |    hatch_clkgen <--CLK-- hatch_osc <--IB-- hatch_bias (VSTORE) <-- PD                   v
   |      | prescaler /16 (/4 while acquiring) -> SCK (shifted), SEN, SCLK     hatch_ctrl (on SCK)
-  |      | guard and window lines on VSP -> window d x T                 FC WC SEG ACQ <- FORCE, LVL
+  |      | guard and window stages on VSN/VSP -> window d x T            FC WC SEG ACQ <- FORCE, LVL
   |      v  BA BB (bottom plates)  GA_N GB_N (windows)  SEG1 SEG0
   +--> header in hatch_bias --> VCTL (osc, clkgen, comparator); cut and clamped in power-down
   v
@@ -61,12 +63,33 @@ open-circuit voltage, and a halving step taken before it has come down ends near
 | Block | File | Job | Devices |
 |---|---|---|---|
 | hatch_bias | cells/hatch_bias.sp | self-biased beta multiplier, own start-up branch, 10 to 50 nA; VCTL header from VIN with its gate at VIN in power-down, VCTL clamp | 17 MOS |
-| hatch_osc | cells/hatch_osc.sp | current-starved ring on VCTL, exponential code law on the starving current | 59 MOS |
-| hatch_clkgen | cells/hatch_clkgen.sp | four phases, guard and window lines on VSP, prescaler, SEN/SCLK, SCK shifter | 198 MOS |
-| hatch_pwr | cells/hatch_pwr.sp | the two cross-coupled doublers, their drivers and window shifters | 124 MOS |
+| hatch_osc | cells/hatch_osc.sp | three-stage ring on VCTL starved on both edges (CLK near 50 % duty), exponential code law on the starving current (four ranges by the input diode, a 4 + FC[3:0] mantissa) | 43 MOS |
+| hatch_clkgen | cells/hatch_clkgen.sp | guard line of three ring-copy stages (g = T/20), BA and BB, a window stage with code-selected legs, GA_N and GB_N, prescaler of four ripple toggles, SEN/SCLK, SCK shifter | 181 MOS |
+| hatch_pwr | cells/hatch_pwr.sp, layout/hatch_pwr.py | the two cross-coupled doublers, their drivers and window shifters; drawn | 124 MOS |
 | hatch_sense | cells/hatch_sense.sp | StrongARM comparator on VCTL, switched divider of VSTORE, SEN and CMP shifters | 35 MOS |
-| hatch_core | cells/hatch_core.sp | the leaves wired, with estimated wire loads | |
-| hatch | cells/hatch.sp | core and controller (d_cosim, kit buffers on VSTORE) | 44 MOS in buffers |
+| hatch_core | cells/hatch_core.sp | the leaves wired, with estimated wire loads between them | |
+| hatch | cells/hatch.sp | core and controller (d_cosim, kit inverters on VSTORE) | 22 MOS in inverters |
+
+## Layout
+
+hatch_pwr is drawn by layout/hatch_pwr.py (`make layout`, a few seconds), which writes
+build/gds/hatch_pwr.gds and the picture doc/hatch_pwr.png (generated; do not edit). The
+outline is 249 x 200 um. The eight 6.2 pF flying units sit in a pinwheel round an empty middle
+site, A and B with the same centroid, so no plate wire of one phase crosses a unit of the
+other; the bottom plates join on Metal5 and the top plates on TopMetal2. The devices sit in
+four groups of facing PMOS and NMOS lines under the array, each group sharing one wiring
+channel, with phase B the mirror of phase A. Ports are on Metal2 at the top edge.
+signoff/hatch_pwr.toml signs the drawn block off on its own: the kit's KLayout DRC deck, LVS
+by Magic and netgen, Magic's capacitance extraction and one row on the extracted stage.
+Dummy units, guard rings, fill and a LEF are not drawn yet.
+
+`make extracted` runs `signoff extract` and hatch/annotate.py, which merges Magic's parallel
+fingers under the schematic's device names and keeps all of its capacitance (1.90 pF of
+wiring). signoff/hatch.toml simulates that netlist wherever hatch_pwr appears, so the
+whole top carries 124 power-stage devices, not 278, and the benches' device probes still
+work.
+
+![hatch_pwr layout](doc/hatch_pwr.png)
 
 ## Results
 
@@ -112,43 +135,53 @@ budgeted efficiency.
 
 ## Simulation cost
 
-The whole top holds about 500 devices (clock generator 198, power stage 124, oscillator 59,
-sensor 41, bias 20, controller buffers 44). With the [spice] options (reltol=1e-4, gear) and
-chgtol=1e-16 it takes about 50 s of CPU a clock period at typical: 15.5 periods and 72,000
-time points in 790 s at level 24, 1.8 MHz (run by hand on the pce10 deck, 9 us, schematic).
-With reltol=1e-3 the same deck stopped at 1.07 us. Each whole-circuit bench, counted in clock
-periods of the top at that cost, against its minutes in signoff/hatch.toml:
+The whole top holds about 450 devices (clock generator 181, power stage 124, oscillator 43,
+sensor 41, bias 20, controller inverters 22). Its extracted power stage is simulated with its
+fingers merged (see Layout). Measured by hand on the deck that hatch.pcebench writes for pce10
+at typical (level 24, 8 us, 2026-12-23):
 
-| Bench | Clock periods of the top | CPU at 50 s a period | Minutes allowed |
+| Options (all with chgtol=1e-16) | CPU for 8 us | Clock periods | Note |
 |---|---|---|---|
-| pce10, pce3, pce40, pce2 | 26 (12 settling, 12 measured), 52 with the correction run | 22 to 43 min | 6 |
-| ctlpower | 26 to 52, as pce10 | 22 to 43 min | 6 |
-| wake | about 20 in 20 us, after the bias starts | about 17 min | 2 |
-| loop (`make loop`) | about 150 in 100 us (acquisition at CLK/4, then 16 periods a decision) | about 2 h | 8 |
+| gear, reltol 1e-4 | 378 s | 11 | previous control-path cut, about 34 s a period |
+| trapezoidal, reltol 1e-4, xtrtol=7 | 140 s | 8 | about 17 s a period once the clock has settled |
+| gear or trapezoidal, reltol 1e-3, xtrtol=7 | stopped at 0.55 to 1.29 us | | |
 
-The block runs that the PCE benches make first (oscillator at three codes, power stage at two
-frequencies) take about 2 minutes. The CPU table allows 8 s a period, so every whole-circuit
-bench overruns its minutes and its rows stand in signoff/pending.
+The CPU table allows 8 s a period, so the target is not met. Trapezoidal integration is also
+the more accurate one here: on the power stage alone gear at reltol 1e-4 delivered 3.6 % less
+charge to storage than a trapezoidal run at 1e-5 (doc/failures.md). The PCE benches use it.
+From VIN at Voc it stops at release, so the loop and wake benches keep gear. Each
+whole-circuit bench, counted in clock periods of the top:
+
+| Bench | Clock periods of the top | CPU | Minutes allowed |
+|---|---|---|---|
+| pce10, pce3, pce40, pce2, ctlpower | block runs (oscillator with the clock generator at two codes, power stage at two frequencies), then about 22 periods of the top, 44 with the correction run | 5 min of blocks, 7 to 14 min of top | 10 |
+| wake | about 20 in 20 us, after the bias starts, gear | about 12 min | 2 |
+| loop (`make loop`) | about 150 in 100 us (acquisition at CLK/4, then 16 periods a decision), gear | about 1.5 h | 8 |
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim (Icarus Verilog 13 and its ivlng module), the
-IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and pytest, GNU make, and `signoff`, the
-sign-off command installed on this machine (`signoff help`). signoff runs every bench at the
-typical, slow and fast corners and holds each figure to its row. Its last line is the
+IHP SG13G2 kit under $PDK_ROOT, KLayout for the layout script, Python 3 with numpy and pytest,
+GNU make, and `signoff`, the sign-off command installed on this machine (`signoff help`),
+which brings its own Magic and netgen runs for LVS and extraction. signoff runs every bench at
+the typical, slow and fast corners and holds each figure to its row. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending.
 
 ## Commands
 
 Closed loop at 10 uW, typical corner, from power-down release (prints the held input
-deviation and the settled code; about two hours of CPU today, see Simulation cost):
+deviation and the settled code; it overruns its minutes today, see Simulation cost):
 
     make loop
 
-Tests of the measurement, the search and the controller:
+Tests of the measurements, the level prediction, the netlist annotation and the controller:
 
     make test
+
+The drawn power stage and its named extracted netlist:
+
+    make layout extracted
 
 Whole sign-off, as CI runs it:
 
@@ -156,8 +189,10 @@ Whole sign-off, as CI runs it:
 
 ## Layout of the project
 
-cells/ holds one block a file, rtl/ the controller, benches/ the plain ngspice decks, hatch/
-the measurements (PCE, level prediction, loop, wake and stress figures), tests/ their pytest
-tests and the controller's Icarus benches, signoff/ the configuration, the locked copies of
-the limits and the pending list, and doc/ the review table (doc/design_review.rst) and the
-failure notes (doc/failures.md).
+cells/ holds one block a file, layout/ the power stage's layout script, rtl/ the controller,
+benches/ the plain ngspice decks, hatch/ the measurements (PCE, level prediction, loop, wake
+and stress figures, the extracted netlist's annotation), tests/ their pytest tests, the
+controller's Icarus benches and the planted faults (tests/faults/), signoff/ the
+configurations, the locked copies of the limits and the pending list, and doc/ the review
+table (doc/design_review.rst), the failure notes (doc/failures.md), the crossings
+(doc/crossings.md) and the layout picture.

@@ -202,3 +202,96 @@ one.
   guard stage must be sized for its own node load, or the taps taken half as deep.
 - **Clock generator at slow makes no SCK, SEN, SCLK or windows** (scratch run, CLK 3.3 MHz):
   GA_N stays high, GB_N dips only to 0.47 V, SEN sticks high. Open.
+
+## Drawn power stage, first layout cut
+
+- **Three Metal3 lanes shorted TA, boost_a and aux_a.** The script's lane plan compared x
+  intervals with reversed ends, so three lanes overlapped. DRC was clean; LVS found it. Each
+  interval's ends are now sorted.
+- **PB's Metal4 cross ran through PA's ring** (LVS short). The cross now stops short of the ring.
+- **TopMetal1 spacing at the 2 pF boost capacitors.** The 36.5 um cmim PCell draws TopMetal1
+  0.02 um beyond its MIM, so a 1.5 um gap broke the rule; the gap is 2.2 um.
+- **Mirrored phase B devices came out flipped in y.** A mirror flag without rotation mirrors
+  about the x axis; phase B now takes a 180 degree rotation with the mirror, which mirrors in x.
+- **Plate parasitics by extraction** (signoff extract, hatch_pwr): TA 206 fF and TB 189 fF
+  against the 40 fF estimate, PA 478 fF and PB 488 fF against 130 fF (PA-PB 97 fF, PA-VSS
+  189 fF). The devices sit under the flying units, because the 3 x 3 array fills the 250 x
+  200 um outline, and the channel tracks and spines add 10 to 25 fF to each switching node.
+  The drawn stage takes 1.62 pJ a cycle at the 10 uW level at typical against the schematic's
+  0.80 (pwr_drawn, signoff run signoff/hatch_pwr.toml), about 13 PCE points at 10 uW. The
+  first wiring cut had 4.05 pF and 3.24 pJ; spines at each net's pin median, aligned columns
+  and short lanes brought it to 2.54 pF and 1.62 pJ. Open (hatch_pwr:spec:drawn_cycle_energy).
+
+## Drawn power stage, second layout cut
+
+- **Wiring energy** (signoff run signoff/hatch_pwr.toml, pwr_drawn): 1.20, 1.24 and 1.67 pJ a
+  cycle at typical, slow and fast against the first cut's 1.62, 1.66 and 2.22 and the row's
+  1.25. The flying units now sit in a pinwheel round the empty middle, so no plate wire of one
+  phase crosses a unit of the other (PA-PB 97 to 8 fF); each device group faces one shared
+  channel, so an inverter's drains and gates meet across it; switching nets run next to the
+  line that holds most of their pins. Total wiring went from 2.54 to 1.90 pF, PA from 478 to
+  291 fF (1.05 % of C_fly), TA from 206 to 123 fF. Open at fast: the schematic alone takes
+  1.15 pJ there and the units' own Metal5 plate about 0.11 pJ more.
+- **Metal2 and Via2 spacing in facing lines.** Risers of one column on adjacent tracks ended
+  0.2 um apart, and same-net risers under 0.45 um apart broke the via spacing; the track pitch
+  is 0.55 um with one shared via.
+- **A merged channel grew the switching nets by 30 to 40 %** (about 30 tracks when the phase
+  shifter and the drivers shared one pair of lines); they stay separate.
+- **The pwr_drawn bench stalled at slow** with "timestep too small" inside a kit buffer in two of
+  five netlists and printed figures from the part it had run. Its step is capped at 0.5 ns and a
+  run that stops short prints nothing.
+
+## Oscillator and clock generator, lean cut
+
+The oscillator became a three-stage ring starved on both edges (43 devices, CLK at about 49 %
+duty without a divider), and the clock generator a guard line of three ring-copy stages with
+readers, one window stage with code-selected legs and a four-toggle prescaler (181 devices).
+
+- **Long lv devices are strong.** Their threshold is low, so long "weak" keepers beat the pass
+  gates at ss, 0 C and the prescaler latches never toggled. The keepers are clocked.
+- **Long NMOS diodes collapse at ff, 70 C** (10 to 60 mV across them); the diodes are 0.13 um.
+- **The ring died at FC 0 at typical and fast** (osc). A short input device carries the whole
+  starving current from about a tenth of the rail at ff, 70 C, so both sides of a stage
+  conducted at once and the swing collapsed to mid-rail. The input devices are now long (NMOS
+  0.3/0.6, PMOS 0.5/0.6) and the range is 700:1 instead of 2058:1: FC 0 gives 0.113, 0.076 and
+  0.235 MHz at typical, slow and fast (signoff sim osc).
+- **The window stretched up to 2.4 times.** Each delay stage's common-source node swings 0.2 to
+  0.3 V and kicks VSN through 14 gate fingers, about 32 mV into 50 fF. 0.2 pF reservoirs on VSN
+  and VSP hold the lines; they slow VSN's charge at low codes, so the first clock periods after
+  release are long (2.8 us between the first two BA edges at level 24, typical, whole top).
+- **A fixed window offset of about 7 % of T.** The enabled legs hang their drains on the window
+  node. The window stage now starts one guard early, from a2.
+- **The frequency law compresses at slow**: FC 63 gives 6.50 MHz against 10 (osc, slow). The
+  VSN diode sits at 0.48 V of 0.55 V, so the mantissa mirrors have 70 mV of headroom, and the
+  NMOS copy that feeds the VSP diode runs at Vds = 79 mV. Widening the diodes and starvers
+  made it worse (4.6 MHz, drain capacitance). Open.
+- **Window fraction** 64 % over nominal at FC 32 at typical and 65 % at slow (window, scratch
+  and sign-off logs), from the same weak VSP copy; the A and B windows differ. Open.
+- **The SCK shifter sat at mid-rail at slow** and drew 1.9 uA from VSTORE. Its PMOS are
+  0.15/3 um against 1.5 um NMOS.
+- **The window and phases operating points failed at ss, 0 C** (floating, leakage-only nodes);
+  both decks set rshunt=1e12, 0.6 pA a node.
+- **Power** 162 nW per MHz at typical against the 90 share (phases): the clock generator takes
+  115 fJ a period, mostly the phase outputs, crowbar in the 0.6 um readers on starved ramps and
+  the leg and guard junctions. Open.
+
+## Whole-circuit simulation, lean cut
+
+- **Gear integration loses the flying capacitors' charge.** On the power stage alone (10
+  periods, 2 MHz, schematic) the charge delivered to storage came out 3.6 % low with gear at
+  reltol 1e-4 and 8.2 % low at 1e-3, against trapezoidal integration at 1e-5; trapezoidal at
+  1e-4 was within 0.1 % of it and faster. The PCE benches' top runs use trapezoidal
+  integration; the block decks' input-current runs (which agree within 0.8 % either way) too.
+- **From VIN at Voc, trapezoidal integration stops** 0.3 us after power-down release, so the
+  loop and wake decks keep gear.
+- **xtrtol=7 stops the top at reltol 1e-3.** ngspice cuts trtol to 1 when XSPICE devices are
+  present; restoring 7 made every reltol 1e-3 run stop at an oscillator edge (0.4 to 2.05 us).
+  With trapezoidal integration at reltol 1e-4 and xtrtol=7 the top runs through: 8 us at
+  level 24, typical, in 140 s of CPU, about 17 s a clock period once the clock has settled.
+- **Fingers as devices.** Magic's extraction gives each finger its own device (278 for the 124
+  of the schematic). hatch/annotate.py merges parallel fingers under the schematic's device
+  names and keeps all of Magic's capacitance, so the whole top simulates 124 power-stage
+  devices and the benches' device probes still work.
+- **Kit buffer stalls on the extracted stage.** The noload and overdrive benches stopped with
+  "timestep too small" inside the kit buffer that drives BA at fast; their steps are capped at
+  0.5 ns.
