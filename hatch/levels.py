@@ -4,7 +4,7 @@ TOP = 59
 WINDOWED = range(0, 40)
 CONTINUOUS = range(40, TOP + 1)
 C_FLY = 50e-12                     # both flying capacitors
-F_LAW = (0.158e6, 1.081)           # first guess of f(FC) = F0 * STEP ** FC; the PCE bench measures its corner's own
+F_LAW = (0.077e6, 1.116)           # first guess of f(FC) = F0 * STEP ** FC; the PCE bench measures its corner's own
 
 
 def codes(level):

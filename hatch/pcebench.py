@@ -192,7 +192,9 @@ class Bench:
         for code in codes:
             pins, sources = code_sources("fc", code, 6, self.vstore)
             guess = levels.guess_frequency(code)
-            stop = 10e-6 + 6 / guess
+            # the VSN and VSP reservoirs charge slowly at low codes, and the slow corner runs at
+            # about half the first guess: ten periods at half of it after the bias has started
+            stop = 10e-6 + 10 / (0.5 * guess)
             text = OSC_DECK.format(code=code, header=self.header, netlist=self.netlist,
                                    vdd=self.vdd, vstore=self.vstore, code_pins=pins,
                                    code_sources=sources, wc1=wc, wc0=wc, saves="v(clk)",
@@ -266,7 +268,7 @@ class Bench:
         names = ["v(vin)", "i(vin_meter)", "v(store)", "i(vout_meter)", f"v({phase})"] + extra
         # the clock's start as the oscillator block showed it, then the settling and measured periods
         ready = TOP_RELEASE + self.clock_start
-        stop = ready + 1.15 * (SETTLE_PERIODS + MEASURE_PERIODS + 2) / frequency
+        stop = ready + 1.3 * (SETTLE_PERIODS + MEASURE_PERIODS + 2) / frequency
         name = f"top_level{level}"
         text = TOP_DECK.format(title=f"level {level} at {self.power * 1e6:g} uW", header=self.header,
                                netlist=self.netlist, root=ROOT, voc=2 * self.vdd,

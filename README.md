@@ -93,45 +93,59 @@ work.
 
 ## Results
 
-All figures are from the schematic view with estimated wire loads; no block is drawn yet.
-Unless a row says otherwise, they come from the `signoff run signoff/hatch.toml` of .ci/run on
-a clean clone on 2026-12-23 (SIGNOFF OPEN, 1628 s wall on 8 cores). signoff/pending lists every
-row that is not met, with its reason.
+Unless a row says otherwise, figures come from the `signoff run signoff/hatch.toml` of .ci/run
+on a clean clone of commit ff77604 on 2026-12-23 (SIGNOFF OPEN, 1633 s wall on 8 cores). The
+power stage is the extracted view of its second layout cut (Magic capacitance, fingers merged)
+wherever a bench holds it; every other block is schematic with estimated wire loads.
+signoff/pending lists every row that is not met, with its reason.
 
 | Row (limit) | Typical | Slow | Fast | Status |
 |---|---|---|---|---|
-| pce_10u, PCE at 10 uW (at least 50 %) | no figure in CI | no figure | no figure | pending: the top overruns its minutes |
+| pce_10u, PCE at 10 uW (at least 50 %) | 68.5 % by hand (below) | no figure | no figure | pending: no figure in CI |
 | pce_3u (at least 35 %), pce_40u (at least 60 %), pce_2u (stretch) | no figure | no figure | no figure | pending |
 | control_power (at most 400 nW) | no figure | | | pending |
 | wake (at most 50 us) | no figure | no figure | no figure | pending |
 | loop_typical, loop (at most 30 mV) | no figure | no figure | no figure | pending |
-| pd_input_current (at most 50 nA) | | | 31.6 nA | met |
+| pd_input_current (at most 50 nA) | | | 29.7 nA | met |
 | bias_start (at most 50 us) | 5.21 us | 10.06 us | 4.00 us | met |
 | sense_trip (within 25 mV, 16 samples) | -4.3 to 13.7 mV | -6.0 to 13.7 mV | -3.1 to 15.4 mV | met |
 | ctrl_reset (no unknown output) | 0 | | | met |
 | model_agreement, ctrl_bench, ctrl_setup, ctrl_hold, ctrl_routed | | | | pending: parts not built |
 | bias_band (10 to 50 nA, own) | 20.3 nA | 11.2 nA | 42.4 nA | met |
 | header_pd_current (at most 3 nA, own) / header_drop (at most 5 mV, own) | - / 1.48 mV | - / 2.67 mV | 1.26 nA / 1.08 mV | met |
-| drive_margin (at least 1.5, own) | 1.81 | 1.54 | 1.92 | met |
-| input_switch_overdrive (at least 450 mV, own) | 553 mV | 254 mV | 591 mV | missed at slow |
-| recharge_shortfall (at most 10 mV, own) | 0.22 mV | 7.81 mV | 0.07 mV | met |
-| top / bottom plate parasitic (1 / 1.5 %, own) | 0.48 / 0.68 % | 0.60 / 0.68 % | 0.54 / 0.69 % | met |
-| pwr_pd_input_current (at most 25 nA, own) | | | 22.3 nA | met |
-| pwr_release_current (at most 150 uA, own) | 52 uA | 34 uA | 71 uA | met |
-| reverse_charge (at most 1 %, own) | 0.017 % | 0.002 % | 0.45 % | met |
+| drive_margin (at least 1.5, own), extracted | 2.05 | 1.56 | 2.29 | met |
+| input_switch_overdrive (at least 450 mV, own), extracted | 538 mV | -522 mV | 574 mV | missed at slow |
+| recharge_shortfall (at most 10 mV, own), extracted | 0.30 mV | 16.6 mV | 0.08 mV | missed at slow |
+| top_plate_parasitic (at most 1 %, own), extracted | 0.69 % | 0.80 % | 0.78 % | met |
+| bottom_plate_parasitic (at most 1.5 %, own) | no figure | | | pending; Magic gives 1.05 % |
+| no-load plate and gate energy a cycle, 2 MHz, extracted (noload, no row) | 1.29 pJ | 1.36 pJ | 1.81 pJ | |
+| pwr_pd_input_current (at most 25 nA, own), extracted | | | 22.3 nA | met |
+| pwr_release_current (at most 150 uA, own), extracted | 43.6 uA | 29.4 uA | 58.2 uA | met |
+| reverse_charge (at most 1 %, own), extracted | 0.023 % | 0.0001 % | 0.47 % | met |
 | sense_kickback (at most 5 mV, own) | 1.26 mV | 1.03 mV | 2.28 mV | met |
 | sense_power (at most 30 nW, own) | 23.6 nW | | | met |
 | sense_decision (at most 140 ns, own) | 8 ns | 41 ns | 2.3 ns | met |
 | loop_attacks (none after settling, own, Icarus) | 0 | | | met |
-| osc_low, osc_high, osc_first_edge, window_fraction, phase_violations, phase_pd_state, control_path_power (own) | no figure | no figure | no figure | pending: benches stop or overrun |
+| osc_low (at most 0.3 MHz at FC 0, own) | 0.113 MHz | 0.076 MHz | 0.235 MHz | met |
+| osc_high (at least 10 MHz at FC 63, own) | 21.4 MHz | 6.50 MHz | 38.0 MHz | missed at slow |
+| osc_first_edge (at most 5 us, own) | 0.012 us | 0.044 us | 0.009 us | met |
+| window_fraction (within 30 %, own) | no figure | no figure | no figure | pending |
+| phase_violations (none, own) / phase_pd_state (own) | 0 / 1 | 0 / 1 | 0 / 1 | met |
+| control_path_power (at most 90 nW per MHz, own) | 162 | 120 | 289 | missed at typical |
 
-One whole-top run has been made outside CI, by hand, on the deck that hatch.pcebench writes
-for pce10 at the typical corner (its predicted level 24: FC 28, window 20 %, small segment,
-10 nF storage bank). Over 9 whole periods after the first 6, VIN held at 601.1 mV and storage
-at 1099.2 mV (0.2 mV drift), at 1.59 MHz, with 10.60 uW in and 8.02 uW out: PCE 75.6 %
-(schematic). It is not a row figure, because it did not run within the bench's minutes, but it
-shows the predicted level holding VIN at its pair and the whole schematic converting at the
-budgeted efficiency.
+signoff/hatch_pwr.toml, the same run: DRC 0 in the kit's KLayout deck, LVS match, and the
+planted layout fault caught by LVS. Its row drawn_cycle_energy (pwr_drawn, at most 1.25 pJ a
+cycle at the 10 uW level, 2 MHz) read 1.20, 1.24 and 1.67 pJ at typical, slow and fast in the
+layout's own runs (missed at fast). The planted circuit fault (header gate inverter on VSTORE)
+is caught by header_pd_current.
+
+One run of the pce10 command was made by hand outside CI at typical, on the same netlists as
+the CI run (extracted power stage): it predicted level 23 from its block runs and held VIN at
+599.5 mV and storage at 1098.7 mV at 1.67 MHz, with PCE 68.5 %, in 13.8 minutes of CPU. The
+row has no CI figure because under CI's load the bench did not finish in its 30 minutes. The
+per-corner sensor, bias and header figures are those of the CI run on commit 40dffd5; this
+run gave the same worst values for these unchanged blocks (15.4 mV, 10.06 us, 1.26 nA, 2.67
+mV). Crossing corners are in doc/crossings.md.
 
 ## Simulation cost
 
