@@ -15,43 +15,43 @@ XRN VSN VSS cap_cmim w=11.5u l=11.5u                                    ; 0.2 pF
 XRP VSP VDD cap_cmim w=11.5u l=11.5u                                    ; on VDD, so VSP follows VCTL's ripple
 
 * INPUT
-XCIp clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XCIn clk_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCIp clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; one gate load on CLK
+XCIn clk_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                  ; half its PMOS
 
 * GUARD LINE
 * a1, a2, a3 follow CLK by 1, 2 and 3 g; starving devices at 7 times the ring
 * stage current (14 fingers against its 2)
-XL1p l1p CLK VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XL1p l1p CLK VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                       ; copy of the ring input device
 XL1ps x1 VSP l1p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14 ; seven ring starvers: a stage driven by a square edge takes twice a ring stage at equal current, so g = T/20
-XL1ns x1 VSN l1n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
-XL1n l1n CLK VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
+XL1ns x1 VSN l1n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL1n l1n CLK VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                     ; copy of the ring input device
 XR1p a1 x1 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1 ; the ring stage input: x1 sees a ring node load
-XR1n a1 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
-XL2p l2p a1 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
-XL2ps x2 VSP l2p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14
-XL2ns x2 VSN l2n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
-XL2n l2n a1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
-XR2p a2 x2 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1
-XR2n a2 x2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
-XL3p l3p a2 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
-XL3ps x3 VSP l3p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14
-XL3ns x3 VSN l3n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
-XL3n l3n a2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
-XR3p a3 x3 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1
-XR3n a3 x3 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
+XR1n a1 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1                       ; reader, as the ring stage input
+XL2p l2p a1 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; copy of the ring input device
+XL2ps x2 VSP l2p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL2ns x2 VSN l2n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL2n l2n a1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                      ; copy of the ring input device
+XR2p a2 x2 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1                       ; reader, as the ring stage input
+XR2n a2 x2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1                       ; reader, as the ring stage input
+XL3p l3p a2 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; copy of the ring input device
+XL3ps x3 VSP l3p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL3ns x3 VSN l3n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL3n l3n a2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                      ; copy of the ring input device
+XR3p a3 x3 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1                       ; reader, as the ring stage input
+XR3n a3 x3 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1                       ; reader, as the ring stage input
 
 * PHASES
 * BA = a1 and a2, from 2 g after CLK rises to 1 g after it falls; BB = not a1 and not a2
-XBAp1 ba_n a1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XBAp2 ba_n a2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XBAn1 ba_n a1 ba_m VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XBAn2 ba_m a2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBAp1 ba_n a1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; NAND of a1 and a2, minimum
+XBAp2 ba_n a2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; NAND of a1 and a2, minimum
+XBAn1 ba_n a1 ba_m VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                  ; NAND of a1 and a2, minimum
+XBAn2 ba_m a2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                   ; NAND of a1 and a2, minimum
 XBAip BA ba_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                 ; drives the phase wire and hatch_pwr, about 25 fF
-XBAin BA ba_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XBAin BA ba_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1                   ; half the phase wire pull-up
 XBBp1 bb_m a1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1                 ; two in series drive the phase wire
-XBBp2 BB a2 bb_m VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
-XBBn1 BB a1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XBBn2 BB a2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XBBp2 BB a2 bb_m VDD sg13_lv_pmos w=1.6u l=0.13u ng=1                    ; as XBBp1
+XBBn1 BB a1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1                     ; NOR pull-down into the phase wire
+XBBn2 BB a2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1                     ; NOR pull-down into the phase wire
 
 * WINDOW STAGE
 * a4 follows a2 by g + d: started one guard before the window opens at a3, so the
@@ -62,62 +62,62 @@ XBBn2 BB a2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 * sits at a low Vds). Code switches sit next to x4 and the leg starvers behind them, so
 * a leg that is off leaves its drains off x4. WC 00 leaves the stage out (CONTINUOUS).
 XWIp wc0_n WC0 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1           ; static, on the code's own supply
-XWIn wc0_n WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XWJp wc1_n WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1
-XWJn wc1_n WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XWIn wc0_n WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; static, on the code's own supply
+XWJp wc1_n WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1            ; static, on the code's own supply
+XWJn wc1_n WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; static, on the code's own supply
 XWSp wp a2 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; carries up to 6 ring stage currents
-XWSn wn a2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
+XWSn wn a2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                       ; window stage input, long as the ring's
 XWPb x4 VSP wp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; fingers as in the ring starver
-XWP1 wq1 VSP wp VDD sg13_lv_pmos w=0.9u l=0.13u ng=3
-XWP1s x4 wc0_n wq1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XWP2 wq2 VSP wp VDD sg13_lv_pmos w=3.6u l=0.13u ng=12
-XWP2a wq2a WC1 wq2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XWP2s x4 wc0_n wq2a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XWP3 wq3 VSP wp VDD sg13_lv_pmos w=2.1u l=0.13u ng=7
-XWP3a wq3a WC0 wq3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XWP3s x4 wc1_n wq3a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XWNb x4 VSN wn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XWN1 wr1 VSN wn VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
-XWN1s x4 WC0 wr1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XWN2 wr2 VSN wn VSS sg13_lv_nmos w=2.7u l=0.13u ng=9
-XWN2a wr2a wc1_n wr2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XWN2s x4 WC0 wr2a VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XWN3 wr3 VSN wn VSS sg13_lv_nmos w=1.5u l=0.13u ng=5
-XWN3a wr3a wc0_n wr3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XWN3s x4 WC1 wr3a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XWP1 wq1 VSP wp VDD sg13_lv_pmos w=0.9u l=0.13u ng=3                     ; code leg: fingers set the window current
+XWP1s x4 wc0_n wq1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; code switch in series with its leg
+XWP2 wq2 VSP wp VDD sg13_lv_pmos w=3.6u l=0.13u ng=12                    ; code leg: fingers set the window current
+XWP2a wq2a WC1 wq2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; code switch in series with its leg
+XWP2s x4 wc0_n wq2a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                 ; code switch in series with its leg
+XWP3 wq3 VSP wp VDD sg13_lv_pmos w=2.1u l=0.13u ng=7                     ; code leg: fingers set the window current
+XWP3a wq3a WC0 wq3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; code switch in series with its leg
+XWP3s x4 wc1_n wq3a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; code switch in series with its leg
+XWNb x4 VSN wn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                      ; always-on leg, one finger
+XWN1 wr1 VSN wn VSS sg13_lv_nmos w=0.6u l=0.13u ng=2                     ; code leg: fingers set the window current
+XWN1s x4 WC0 wr1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; code switch in series with its leg
+XWN2 wr2 VSN wn VSS sg13_lv_nmos w=2.7u l=0.13u ng=9                     ; code leg: fingers set the window current
+XWN2a wr2a wc1_n wr2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                ; code switch in series with its leg
+XWN2s x4 WC0 wr2a VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                   ; code switch in series with its leg
+XWN3 wr3 VSN wn VSS sg13_lv_nmos w=1.5u l=0.13u ng=5                     ; code leg: fingers set the window current
+XWN3a wr3a wc0_n wr3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; code switch in series with its leg
+XWN3s x4 WC1 wr3a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                   ; code switch in series with its leg
 XR4p a4 x4 VDD VDD sg13_lv_pmos w=1u l=0.6u ng=1                        ; twice the ring's: trips at mid-rail both ways
-XR4n a4 x4 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
+XR4n a4 x4 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1                       ; reader, as the ring stage input
 
 * CONTINUOUS
 * cont = WC 00, static on VSTORE; it stands in for the window stage's term
-XCNp1 cnm WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCNp2 cont WC0 cnm VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCNn1 cont WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XCNn2 cont WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XCNp1 cnm WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1             ; WC = 00 detect, static
+XCNp2 cont WC0 cnm VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1               ; WC = 00 detect, static
+XCNn1 cont WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; WC = 00 detect, static
+XCNn2 cont WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; WC = 00 detect, static
 
 * OUTPUT SWITCH WINDOWS
 * GA_N low while CLK, a3 and (not a4 or cont); GB_N low while not CLK, not a3 and (a4 or
 * cont). A VSTORE-level cont turns its VCTL-source PMOS fully off.
-XA3p a3_n a3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XA3n a3_n a3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XA4p a4_n a4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XA4n a4_n a4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XGAp1 GA_N CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XGAp2 GA_N a3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XGAp3 GA_N a4_n gap VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XGAp4 gap cont VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XA3p a3_n a3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; minimum inverter
+XA3n a3_n a3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; minimum inverter
+XA4p a4_n a4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; minimum inverter
+XA4n a4_n a4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; minimum inverter
+XGAp1 GA_N CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1                  ; NAND3 pull-up into the window wire
+XGAp2 GA_N a3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1                   ; NAND3 pull-up into the window wire
+XGAp3 GA_N a4_n gap VDD sg13_lv_pmos w=0.5u l=0.13u ng=1                 ; NAND3 pull-up into the window wire
+XGAp4 gap cont VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1                  ; NAND3 pull-up into the window wire
 XGAn1 GA_N CLK ga_m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1               ; three in series drive the window wire, about 25 fF
-XGAn2 ga_m1 a3 ga_m2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XGAn3 ga_m2 a4_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XGAn4 ga_m2 cont VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XGBp1 GB_N clk_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XGBp2 GB_N a3_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XGBp3 GB_N a4 gbp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XGBp4 gbp cont VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XGBn1 GB_N clk_n gb_m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XGBn2 gb_m1 a3_n gb_m2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XGBn3 gb_m2 a4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XGBn4 gb_m2 cont VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XGAn2 ga_m1 a3 ga_m2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                ; three in series, as XGAn1
+XGAn3 ga_m2 a4_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                ; three in series, as XGAn1
+XGAn4 ga_m2 cont VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; continuous-mode bypass of the window stage
+XGBp1 GB_N clk_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1                ; NAND3 pull-up into the window wire
+XGBp2 GB_N a3_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1                 ; NAND3 pull-up into the window wire
+XGBp3 GB_N a4 gbp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1                   ; NAND3 pull-up into the window wire
+XGBp4 gbp cont VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1                  ; NAND3 pull-up into the window wire
+XGBn1 GB_N clk_n gb_m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1              ; three in series, as XGAn1
+XGBn2 gb_m1 a3_n gb_m2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1              ; three in series, as XGAn1
+XGBn3 gb_m2 a4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                  ; three in series, as XGAn1
+XGBn4 gb_m2 cont VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; continuous-mode bypass of the window stage
 
 * PRESCALER
 * Ripple toggles: s_k toggles as its clock rises and m_k follows it while the clock is
@@ -126,121 +126,121 @@ XGBn4 gb_m2 cont VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * ss, 0 C is too weak at ff, 70 C, and the reverse, since long lv devices have low
 * thresholds. Each slave node is driven while its master is open, so it feeds the master.
 * q0: toggles on every CLK rise
-XT0mn m0 clk_n s0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT0mp m0 CLK s0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT0ip mb0 m0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT0in mb0 m0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT0kp1 km0p mb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT0kp2 m0 clk_n km0p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT0kn2 m0 CLK km0n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT0kn1 km0n mb0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT0sn s0 CLK mb0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT0sp s0 clk_n mb0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT0jp sb0 s0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT0jn sb0 s0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT0lp1 ks0p sb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT0lp2 s0 CLK ks0p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT0ln2 s0 clk_n ks0n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT0ln1 ks0n sb0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT0mn m0 clk_n s0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                   ; pass gate, beats the clocked keeper at ss, 0 C
+XT0mp m0 CLK s0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                     ; pass gate, beats the clocked keeper at ss, 0 C
+XT0ip mb0 m0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; latch inverter, minimum
+XT0in mb0 m0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; latch inverter, minimum
+XT0kp1 km0p mb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT0kp2 m0 clk_n km0p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
+XT0kn2 m0 CLK km0n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT0kn1 km0n mb0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
+XT0sn s0 CLK mb0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; pass gate, beats the clocked keeper at ss, 0 C
+XT0sp s0 clk_n mb0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; pass gate, beats the clocked keeper at ss, 0 C
+XT0jp sb0 s0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; latch inverter, minimum
+XT0jn sb0 s0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; latch inverter, minimum
+XT0lp1 ks0p sb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT0lp2 s0 CLK ks0p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; clocked keeper, off while its pass gate writes
+XT0ln2 s0 clk_n ks0n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; clocked keeper, off while its pass gate writes
+XT0ln1 ks0n sb0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
 * q1: toggles every second period; m1 follows one period later
-XT1mn m1 s0 s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT1mp m1 sb0 s1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT1ip mb1 m1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT1in mb1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT1kp1 km1p mb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT1kp2 m1 s0 km1p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT1kn2 m1 sb0 km1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT1kn1 km1n mb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT1sn s1 sb0 mb1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT1sp s1 s0 mb1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT1jp sb1 s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT1jn sb1 s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT1lp1 ks1p sb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT1lp2 s1 sb0 ks1p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT1ln2 s1 s0 ks1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT1ln1 ks1n sb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT1mn m1 s0 s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                      ; pass gate, beats the clocked keeper at ss, 0 C
+XT1mp m1 sb0 s1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                     ; pass gate, beats the clocked keeper at ss, 0 C
+XT1ip mb1 m1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; latch inverter, minimum
+XT1in mb1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; latch inverter, minimum
+XT1kp1 km1p mb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT1kp2 m1 s0 km1p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; clocked keeper, off while its pass gate writes
+XT1kn2 m1 sb0 km1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT1kn1 km1n mb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
+XT1sn s1 sb0 mb1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; pass gate, beats the clocked keeper at ss, 0 C
+XT1sp s1 s0 mb1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                     ; pass gate, beats the clocked keeper at ss, 0 C
+XT1jp sb1 s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; latch inverter, minimum
+XT1jn sb1 s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; latch inverter, minimum
+XT1lp1 ks1p sb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT1lp2 s1 sb0 ks1p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; clocked keeper, off while its pass gate writes
+XT1ln2 s1 s0 ks1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; clocked keeper, off while its pass gate writes
+XT1ln1 ks1n sb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
 * clock of q2: s1 or ACQ. ACQ changes just after an SCK rise, when s1 is high, so
 * freezing and releasing q2 and q3 make no edge; frozen, they rest where m3 is low.
-XK2p1 k2m s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XK2p1 k2m s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; gated clock of the third toggle, minimum
 XK2p2 k2_n ACQ k2m VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; a VSTORE-level high turns it fully off
-XK2n1 k2_n s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XK2n2 k2_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XK2ip k2 k2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XK2in k2 k2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XK2n1 k2_n s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; gated clock of the third toggle, minimum
+XK2n2 k2_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; gated clock of the third toggle, minimum
+XK2ip k2 k2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; gated clock of the third toggle, minimum
+XK2in k2 k2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; gated clock of the third toggle, minimum
 * q2: toggles every fourth period
-XT2mn m2 k2_n s2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT2mp m2 k2 s2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT2ip mb2 m2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT2in mb2 m2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT2kp1 km2p mb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT2kp2 m2 k2_n km2p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT2kn2 m2 k2 km2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT2kn1 km2n mb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT2sn s2 k2 mb2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT2sp s2 k2_n mb2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT2jp sb2 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT2jn sb2 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT2lp1 ks2p sb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT2lp2 s2 k2 ks2p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT2ln2 s2 k2_n ks2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT2ln1 ks2n sb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT2mn m2 k2_n s2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; pass gate, beats the clocked keeper at ss, 0 C
+XT2mp m2 k2 s2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                      ; pass gate, beats the clocked keeper at ss, 0 C
+XT2ip mb2 m2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; latch inverter, minimum
+XT2in mb2 m2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; latch inverter, minimum
+XT2kp1 km2p mb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT2kp2 m2 k2_n km2p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT2kn2 m2 k2 km2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; clocked keeper, off while its pass gate writes
+XT2kn1 km2n mb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
+XT2sn s2 k2 mb2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; pass gate, beats the clocked keeper at ss, 0 C
+XT2sp s2 k2_n mb2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                   ; pass gate, beats the clocked keeper at ss, 0 C
+XT2jp sb2 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; latch inverter, minimum
+XT2jn sb2 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; latch inverter, minimum
+XT2lp1 ks2p sb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT2lp2 s2 k2 ks2p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; clocked keeper, off while its pass gate writes
+XT2ln2 s2 k2_n ks2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
+XT2ln1 ks2n sb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
 * q3: toggles every eighth period; m3 follows four periods later
-XT3mn m3 sb2 s3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT3mp m3 s2 s3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT3ip mb3 m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT3in mb3 m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT3kp1 km3p mb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT3kp2 m3 sb2 km3p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT3kn2 m3 s2 km3n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT3kn1 km3n mb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT3sn s3 s2 mb3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XT3sp s3 sb2 mb3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT3jp sb3 s3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT3jn sb3 s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT3lp1 ks3p sb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT3lp2 s3 s2 ks3p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XT3ln2 s3 sb2 ks3n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XT3ln1 ks3n sb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XT3mn m3 sb2 s3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; pass gate, beats the clocked keeper at ss, 0 C
+XT3mp m3 s2 s3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                      ; pass gate, beats the clocked keeper at ss, 0 C
+XT3ip mb3 m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; latch inverter, minimum
+XT3in mb3 m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; latch inverter, minimum
+XT3kp1 km3p mb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT3kp2 m3 sb2 km3p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; clocked keeper, off while its pass gate writes
+XT3kn2 m3 s2 km3n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; clocked keeper, off while its pass gate writes
+XT3kn1 km3n mb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
+XT3sn s3 s2 mb3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                     ; pass gate, beats the clocked keeper at ss, 0 C
+XT3sp s3 sb2 mb3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                    ; pass gate, beats the clocked keeper at ss, 0 C
+XT3jp sb3 s3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; latch inverter, minimum
+XT3jn sb3 s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; latch inverter, minimum
+XT3lp1 ks3p sb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT3lp2 s3 s2 ks3p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                   ; clocked keeper, off while its pass gate writes
+XT3ln2 s3 sb2 ks3n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; clocked keeper, off while its pass gate writes
+XT3ln1 ks3n sb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
 
 * DECODE
 * Four-period slots j = 0 to 3 carry (s2, m3) = 10, 01, 11, 00. act is slot 2 or ACQ;
 * in an active slot SEN = not s1 or m1 (periods 1 to 3), SCLK = not s1 and m1 (period 2).
 * SCK rises with m3 falling at the end of slot 2, or with s1 while acquiring.
-XDAp1 dam s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XDAp2 dam m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XDAp3 act_n ACQ dam VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XDAn1 act_n s2 dan VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDAn2 dan m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDAn3 act_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDAp1 dam s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; decode of the sense slot, minimum
+XDAp2 dam m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; decode of the sense slot, minimum
+XDAp3 act_n ACQ dam VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; decode of the sense slot, minimum
+XDAn1 act_n s2 dan VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; decode of the sense slot, minimum
+XDAn2 dan m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; decode of the sense slot, minimum
+XDAn3 act_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; decode of the sense slot, minimum
 * SEN = not (act_n or (s1 and mb1))
 XDEp1 dem act_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                ; two in series drive SEN, about 13 fF
-XDEp2 SEN s1 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XDEp3 SEN mb1 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XDEn1 SEN act_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDEn2 SEN s1 den VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XDEn3 den mb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XDEp2 SEN s1 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                    ; as XDEp1
+XDEp3 SEN mb1 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                   ; as XDEp1
+XDEn1 SEN act_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; SEN pull-down, static most of the time
+XDEn2 SEN s1 den VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; SEN pull-down, static most of the time
+XDEn3 den mb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                   ; SEN pull-down, static most of the time
 * SCLK = not (act_n or s1 or mb1)
 XDLp1 dlm1 act_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1                 ; three in series drive SCLK, about 13 fF
-XDLp2 dlm2 s1 dlm1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDLp3 SCLK mb1 dlm2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDLn1 SCLK act_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDLn2 SCLK s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDLn3 SCLK mb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDLp2 dlm2 s1 dlm1 VDD sg13_lv_pmos w=1u l=0.13u ng=1                    ; as XDLp1
+XDLp3 SCLK mb1 dlm2 VDD sg13_lv_pmos w=1u l=0.13u ng=1                   ; as XDLp1
+XDLn1 SCLK act_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; SCLK pull-down, static most of the time
+XDLn2 SCLK s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; SCLK pull-down, static most of the time
+XDLn3 SCLK mb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; SCLK pull-down, static most of the time
 * sck_v = not (m3 or (sb1 and ACQ))
-XDKp1 dkm m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XDKp2 sck_v sb1 dkm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XDKp3 sck_v ACQ dkm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XDKn1 sck_v m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDKn2 sck_v sb1 dkn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDKn3 dkn ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDKip sck_n sck_v VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XDKin sck_n sck_v VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDKp1 dkm m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; SCK decode, minimum
+XDKp2 sck_v sb1 dkm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; SCK decode, minimum
+XDKp3 sck_v ACQ dkm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; SCK decode, minimum
+XDKn1 sck_v m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; SCK decode, minimum
+XDKn2 sck_v sb1 dkn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; SCK decode, minimum
+XDKn3 dkn ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; SCK decode, minimum
+XDKip sck_n sck_v VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1               ; SCK decode, minimum
+XDKin sck_n sck_v VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1              ; SCK decode, minimum
 
 * SCK LEVEL SHIFTER
 * With VCTL at 0 both inputs are off and PD holds SCK low.
 XSXp sck_x SCK VSTORE VSTORE sg13_lv_pmos w=0.15u l=3u ng=1             ; long: the VCTL-level NMOS wins at ss, 0 C, where a 1 um one held both nodes mid-rail
-XSYp SCK sck_x VSTORE VSTORE sg13_lv_pmos w=0.15u l=3u ng=1
+XSYp SCK sck_x VSTORE VSTORE sg13_lv_pmos w=0.15u l=3u ng=1              ; as XSXp
 XSXn sck_x sck_v VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1                ; Vgs = VCTL only
-XSYn SCK sck_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XSYn SCK sck_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1                  ; as XSXn
 XSPD SCK PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; SCK low in power-down
 .ends

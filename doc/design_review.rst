@@ -4,7 +4,7 @@ Design review
 This is the one review table of HATCH. It holds the findings of the plan's first review (R1 to
 R14), the cases of the second review of the plan (C1, C2), the findings on the plan as amended
 after the first transistor cut (S1 to S5), and the faults that our own runs showed
-(F1 to F11). Each row gives the failing case, its severity, the fix or the reason for none, and
+(F1 to F12). Each row gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Figures are in the README's results table, with the run that
 made them.
 
@@ -262,3 +262,11 @@ Findings of the first transistor cut
      - High
      - Long ring input devices; range 700:1.
      - osc (osc_low, osc_first_edge) at every corner.
+   * - F12
+     - From a cold start at ss, 0 C the gate boost swings 0.17 to 0.69 V: each refresh switch
+       takes its gate from the other boost node and cannot refill its own, so the stage draws a
+       tenth of its current.
+     - High
+     - Open: a boost precharge to VIN that does not rely on the boost, and a cold start in the
+       overdrive bench.
+     - pce10 at slow (its power-stage block run); wake and loop at slow.

@@ -147,6 +147,12 @@ per-corner sensor, bias and header figures are those of the CI run on commit 40d
 run gave the same worst values for these unchanged blocks (15.4 mV, 10.06 us, 1.26 nA, 2.67
 mV). Crossing corners are in doc/crossings.md.
 
+Two faults found in these runs are open. At ss, 0 C the power stage's gate boost does not
+start from a cold start (its refresh switches take their gates from the other boost node), so
+the stage draws a tenth of its current at slow. The loaded oscillator at fast is not monotonic
+in FC (9.6 MHz at FC 25, 3.3 MHz at FC 31, pce10's block runs). Both are in doc/failures.md
+and signoff/pending.
+
 ## Simulation cost
 
 The whole top holds about 450 devices (clock generator 181, power stage 124, oscillator 43,

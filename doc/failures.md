@@ -295,3 +295,23 @@ readers, one window stage with code-selected legs and a four-toggle prescaler (1
 - **Kit buffer stalls on the extracted stage.** The noload and overdrive benches stopped with
   "timestep too small" inside the kit buffer that drives BA at fast; their steps are capped at
   0.5 ns.
+
+## Power stage at slow from a cold start
+
+- **The gate boost does not start at ss, 0 C** (the PCE bench's power-stage block run at slow,
+  1.55 MHz, extracted view, no initial conditions). Started from 0, as after power-down where
+  the clamps hold the boost nodes at VSS, the boost nodes swing only 0.17 to 0.69 V instead of
+  VIN to 2 VIN: each refresh switch has its gate on the other boost node, so it sees
+  Vgs = 0.69 - 0.55 = 0.14 V and cannot refill its node to VIN. The top plates then recharge
+  only to 0.455 V, the pushed plate stops at VSTORE, and the stage draws 1.8 uA at 1.55 MHz
+  against about 15 uA at first order. The overdrive bench did not show it, because it starts
+  the boost nodes at VIN. Open: the boost nodes need a precharge to VIN that does not rely on
+  the boost itself (a diode-connected device, or a refresh gate from the aux plate's
+  complement), and the overdrive bench a cold start.
+
+## Oscillator at fast, loaded by the clock generator
+
+- **Not monotonic in FC** (the PCE bench's oscillator block runs at fast, with the clock
+  generator as load): 9.6 MHz at FC 25 and 3.3 MHz at FC 31, so the bench refused the law.
+  The oscillator bench alone, with fixed loads, gave a monotonic law at fast (0.235, 3.73 and
+  38.0 MHz at FC 0, 32 and 63). Open: not yet traced.
