@@ -26,7 +26,8 @@ Xbga ga_n ga_src vctl 0 sg13g2_buf_1
 Xbgb gb_n gb_src vctl 0 sg13g2_buf_1
 Xbs1 seg1 seg1_src vlogic 0 sg13g2_buf_1
 Xbs0 seg0 seg0_src vlogic 0 sg13g2_buf_1
-Vpd pd_src 0 0
+* Power-down at the operating point, released before the first phase edge
+Vpd pd_src 0 pwl(0 {vstore} 10n {vstore} 12n 0)
 Xbpd pd pd_src vlogic 0 sg13g2_buf_1
 
 * SOURCE AND STORAGE
@@ -36,10 +37,9 @@ Xcin vin 0 cap_cmim w=816.5u l=816.5u
 Vmi vin vin_dut 0
 Xcst vst 0 cap_cmim w=1155u l=1155u
 Rload vst 0 {rload}
-* Plates, boost nodes and wells start near their periodic values, so the
-* operating point of the floating nodes converges.
-.ic v(vin)={vdd} v(vst)={vstore} v(xdut.ta)={vdd} v(xdut.tb)={vdd} v(xdut.boost_a)={vdd} v(xdut.boost_b)={vdd}
-+ v(xdut.well_a)={vstore} v(xdut.well_b)={vstore}
+* Cold start: the stage starts parked in power-down, boost nodes at VSS, and
+* builds up after release; only the source and storage banks start at the pair.
+.ic v(vin)={vdd} v(vst)={vstore}
 .csparam pair={vdd} half={vstore/2} storage={vstore}
 
 * DEVICE

@@ -4,10 +4,10 @@ HATCH wake from power-down at 10 uW, input at Voc
 .model hatch_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/hatch_ctrl.vvp"]
 
 * Whole-circuit runs: our regenerative cells stop with 'timestep too small' at the default
-* charge tolerance, so chgtol=1e-16. Gear, not trapezoidal integration: from VIN at Voc the
-* trapezoidal run stopped 0.3 us after release. ngspice cuts the truncation tolerance to 1 for
-* XSPICE devices; the analog default (xtrtol=7) made these runs stop at the oscillator's edges.
-.option chgtol=1e-16 klu
+* charge tolerance, so chgtol=1e-16. At VIN = Voc the clock runs near 70 MHz at the top level,
+* about 480 s of CPU a microsecond, so the run ends 0.45 us after release: the bias starts within
+* 0.1 us and the first packet follows within about 0.3 us at typical.
+.option chgtol=1e-16 klu method=trap
 
 .param power=10u
 .param rsource={vdd * vdd / power}
@@ -30,10 +30,11 @@ Ireplica vstore replica {0.9 * designed}
 Xreplica replica replica 0 0 sg13_lv_nmos w=1u l=2u ng=1
 
 * POWER-DOWN, RELEASED AT 2 US
-* The operating point is taken in power-down, where it converges and no latch is left metastable.
-* The controller's model resets on a rising PD edge, and d_cosim passes it no input event at
-* the operating point: a 2 ns dip just after it gives that edge, too short for any block to wake.
-Vpd_drive pd_drive 0 pwl(0 {vstore} 1n {vstore} 1.2n 0 3n 0 3.2n {vstore} 2u {vstore} 2.01u 0)
+* No operating point: with VIN at Voc above VSTORE at slow it fails and leaves the storage bank
+* near 0 V. The run starts from the capacitors' initial conditions with every other node at 0,
+* PD rises within the first nanoseconds (the controller's reset edge), and the blocks park in
+* power-down before release.
+Vpd_drive pd_drive 0 pwl(0 {vstore} 2u {vstore} 2.01u 0)
 Xpd_buffer pd pd_drive vstore 0 sg13g2_buf_1
 
 Xdut vin vstore_pin 0 pd 0 0 0 0 0 0 0 hatch
@@ -44,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(pd) v(xdut.xtop.xcore.xbias.n1) v(replica) i(vout_meter) v(xdut.xtop.xcore.ga_n) v(xdut.xtop.xcore.gb_n)
-tran 5n 20u
+tran 5n 2.45u uic
 wrdata wake.txt v(pd) v(xdut.xtop.xcore.xbias.n1) v(replica) i(vout_meter) v(xdut.xtop.xcore.ga_n) v(xdut.xtop.xcore.gb_n)
 .endc
 .end

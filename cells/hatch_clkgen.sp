@@ -9,10 +9,13 @@
 * the same current; the line and window currents include that factor.
 
 * BIAS RESERVOIRS
-* A delay stage swings its starvers' common source node by about 0.3 V, which couples
-* through their gate capacitance into VSN and VSP and stretches its own delay
-XRN VSN VSS cap_cmim w=11.5u l=11.5u                                    ; 0.2 pF: a 1.6 fC kick moves VSN 8 mV
-XRP VSP VDD cap_cmim w=11.5u l=11.5u                                    ; on VDD, so VSP follows VCTL's ripple
+* Each delay stage's starvers sit at the rails, so only their drain overlap couples a
+* stage's swing into VSN and VSP. The reservoirs hang on the opposite rails: as VCTL
+* rises at release they lift VSN and pull VSP down, past their working points, and the
+* diodes bring them back at full current, so the clock settles in about a microsecond
+* instead of charging 0.2 pF from the starving current.
+XRN VSN VDD cap_cmim w=8u l=8u                                          ; 0.1 pF: a 0.4 fC kick moves VSN 4 mV
+XRP VSP VSS cap_cmim w=8u l=8u                                          ; as XRN
 
 * INPUT
 XCIp clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; one gate load on CLK
@@ -21,24 +24,24 @@ XCIn clk_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                  ; half 
 * GUARD LINE
 * a1, a2, a3 follow CLK by 1, 2 and 3 g; starving devices at 7 times the ring
 * stage current (14 fingers against its 2)
-XL1p l1p CLK VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                       ; copy of the ring input device
-XL1ps x1 VSP l1p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14 ; seven ring starvers: a stage driven by a square edge takes twice a ring stage at equal current, so g = T/20
-XL1ns x1 VSN l1n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
-XL1n l1n CLK VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                     ; copy of the ring input device
-XR1p a1 x1 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1 ; the ring stage input: x1 sees a ring node load
-XR1n a1 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1                       ; reader, as the ring stage input
-XL2p l2p a1 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; copy of the ring input device
-XL2ps x2 VSP l2p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
-XL2ns x2 VSN l2n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
-XL2n l2n a1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                      ; copy of the ring input device
-XR2p a2 x2 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1                       ; reader, as the ring stage input
-XR2n a2 x2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1                       ; reader, as the ring stage input
-XL3p l3p a2 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; copy of the ring input device
-XL3ps x3 VSP l3p VDD sg13_lv_pmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
-XL3ns x3 VSN l3n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
-XL3n l3n a2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                      ; copy of the ring input device
-XR3p a3 x3 VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1                       ; reader, as the ring stage input
-XR3n a3 x3 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1                       ; reader, as the ring stage input
+XL1p x1 CLK l1p VDD sg13_lv_pmos w=1u l=0.3u ng=1                       ; input device next to the output, as in the ring
+XL1ps l1p VSP VDD VDD sg13_lv_pmos w=4.2u l=0.13u ng=14 ; seven ring starvers: a stage driven by a square edge takes twice a ring stage at equal current, so g = T/20
+XL1ns l1n VSN VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL1n x1 CLK l1n VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                     ; input device next to the output, as in the ring
+XR1p a1 x1 VDD VDD sg13_lv_pmos w=0.5u l=0.45u ng=1                     ; the ring stage input: x1 sees a ring node load
+XR1n a1 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.45u ng=1                       ; reader, as the ring stage input
+XL2p x2 a1 l2p VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; input device next to the output, as in the ring
+XL2ps l2p VSP VDD VDD sg13_lv_pmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL2ns l2n VSN VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL2n x2 a1 l2n VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                      ; input device next to the output, as in the ring
+XR2p a2 x2 VDD VDD sg13_lv_pmos w=0.5u l=0.45u ng=1                       ; reader, as the ring stage input
+XR2n a2 x2 VSS VSS sg13_lv_nmos w=0.3u l=0.45u ng=1                       ; reader, as the ring stage input
+XL3p x3 a2 l3p VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; input device next to the output, as in the ring
+XL3ps l3p VSP VDD VDD sg13_lv_pmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL3ns l3n VSN VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14                   ; seven ring starver fingers, as XL1ps
+XL3n x3 a2 l3n VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                      ; input device next to the output, as in the ring
+XR3p a3 x3 VDD VDD sg13_lv_pmos w=0.5u l=0.45u ng=1                       ; reader, as the ring stage input
+XR3n a3 x3 VSS VSS sg13_lv_nmos w=0.3u l=0.45u ng=1                       ; reader, as the ring stage input
 
 * PHASES
 * BA = a1 and a2, from 2 g after CLK rises to 1 g after it falls; BB = not a1 and not a2
@@ -59,34 +62,34 @@ XBBn2 BB a2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1                     ; NOR p
 * NMOS legs in ring starver fingers: 1 always, 2 for WC0, 9 for WC 01, 5 for WC 10, so
 * 12, 6 and 3 fingers give d of 5, 10 and 20 % of T; the PMOS legs carry a third more
 * (1, 3, 12, 7), as the VSP copy runs below VSN's current (its NMOS copy in hatch_osc
-* sits at a low Vds). Code switches sit next to x4 and the leg starvers behind them, so
-* a leg that is off leaves its drains off x4. WC 00 leaves the stage out (CONTINUOUS).
+* sits at a low Vds). The input devices sit next to x4 and the legs behind them at the
+* rails, each leg's code switch next to the common node. WC 00 leaves the stage out (CONTINUOUS).
 XWIp wc0_n WC0 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1           ; static, on the code's own supply
 XWIn wc0_n WC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; static, on the code's own supply
 XWJp wc1_n WC1 VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u ng=1            ; static, on the code's own supply
 XWJn wc1_n WC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; static, on the code's own supply
-XWSp wp a2 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; carries up to 6 ring stage currents
-XWSn wn a2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                       ; window stage input, long as the ring's
-XWPb x4 VSP wp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; fingers as in the ring starver
-XWP1 wq1 VSP wp VDD sg13_lv_pmos w=0.9u l=0.13u ng=3                     ; code leg: fingers set the window current
-XWP1s x4 wc0_n wq1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; code switch in series with its leg
-XWP2 wq2 VSP wp VDD sg13_lv_pmos w=3.6u l=0.13u ng=12                    ; code leg: fingers set the window current
+XWSp x4 a2 wp VDD sg13_lv_pmos w=1u l=0.3u ng=1                        ; carries up to 6 ring stage currents
+XWSn x4 a2 wn VSS sg13_lv_nmos w=0.6u l=0.3u ng=1                       ; window stage input, long as the ring's
+XWPb wp VSP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                     ; fingers as in the ring starver
+XWP1 wq1 VSP VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=3                     ; code leg: fingers set the window current
+XWP1s wp wc0_n wq1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; code switch in series with its leg
+XWP2 wq2 VSP VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=12                    ; code leg: fingers set the window current
 XWP2a wq2a WC1 wq2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                  ; code switch in series with its leg
-XWP2s x4 wc0_n wq2a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                 ; code switch in series with its leg
-XWP3 wq3 VSP wp VDD sg13_lv_pmos w=2.1u l=0.13u ng=7                     ; code leg: fingers set the window current
+XWP2s wp wc0_n wq2a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                 ; code switch in series with its leg
+XWP3 wq3 VSP VDD VDD sg13_lv_pmos w=2.1u l=0.13u ng=7                     ; code leg: fingers set the window current
 XWP3a wq3a WC0 wq3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; code switch in series with its leg
-XWP3s x4 wc1_n wq3a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; code switch in series with its leg
-XWNb x4 VSN wn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                      ; always-on leg, one finger
-XWN1 wr1 VSN wn VSS sg13_lv_nmos w=0.6u l=0.13u ng=2                     ; code leg: fingers set the window current
-XWN1s x4 WC0 wr1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; code switch in series with its leg
-XWN2 wr2 VSN wn VSS sg13_lv_nmos w=2.7u l=0.13u ng=9                     ; code leg: fingers set the window current
+XWP3s wp wc1_n wq3a VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; code switch in series with its leg
+XWNb wn VSN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                      ; always-on leg, one finger
+XWN1 wr1 VSN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2                     ; code leg: fingers set the window current
+XWN1s wn WC0 wr1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; code switch in series with its leg
+XWN2 wr2 VSN VSS VSS sg13_lv_nmos w=2.7u l=0.13u ng=9                     ; code leg: fingers set the window current
 XWN2a wr2a wc1_n wr2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                ; code switch in series with its leg
-XWN2s x4 WC0 wr2a VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                   ; code switch in series with its leg
-XWN3 wr3 VSN wn VSS sg13_lv_nmos w=1.5u l=0.13u ng=5                     ; code leg: fingers set the window current
+XWN2s wn WC0 wr2a VSS sg13_lv_nmos w=0.6u l=0.13u ng=1                   ; code switch in series with its leg
+XWN3 wr3 VSN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=5                     ; code leg: fingers set the window current
 XWN3a wr3a wc0_n wr3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; code switch in series with its leg
-XWN3s x4 WC1 wr3a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                   ; code switch in series with its leg
-XR4p a4 x4 VDD VDD sg13_lv_pmos w=1u l=0.6u ng=1                        ; twice the ring's: trips at mid-rail both ways
-XR4n a4 x4 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1                       ; reader, as the ring stage input
+XWN3s wn WC1 wr3a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                   ; code switch in series with its leg
+XR4p a4 x4 VDD VDD sg13_lv_pmos w=1u l=0.45u ng=1                        ; twice the ring's: trips at mid-rail both ways
+XR4n a4 x4 VSS VSS sg13_lv_nmos w=0.3u l=0.45u ng=1                       ; reader, as the ring stage input
 
 * CONTINUOUS
 * cont = WC 00, static on VSTORE; it stands in for the window stage's term
@@ -160,7 +163,8 @@ XT1lp2 s1 sb0 ks1p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; clock
 XT1ln2 s1 s0 ks1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; clocked keeper, off while its pass gate writes
 XT1ln1 ks1n sb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clocked keeper, off while its pass gate writes
 * clock of q2: s1 or ACQ. ACQ changes just after an SCK rise, when s1 is high, so
-* freezing and releasing q2 and q3 make no edge; frozen, they rest where m3 is low.
+* freezing and releasing q2 and q3 make no edge. Frozen, they rest wherever power-up left
+* them, so SCK leaves m3 out while acquiring.
 XK2p1 k2m s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; gated clock of the third toggle, minimum
 XK2p2 k2_n ACQ k2m VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                ; a VSTORE-level high turns it fully off
 XK2n1 k2_n s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; gated clock of the third toggle, minimum
@@ -226,11 +230,15 @@ XDLp3 SCLK mb1 dlm2 VDD sg13_lv_pmos w=1u l=0.13u ng=1                   ; as XD
 XDLn1 SCLK act_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1               ; SCLK pull-down, static most of the time
 XDLn2 SCLK s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; SCLK pull-down, static most of the time
 XDLn3 SCLK mb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; SCLK pull-down, static most of the time
-* sck_v = not (m3 or (sb1 and ACQ))
+* sck_v = not ((m3 and not ACQ) or (sb1 and ACQ))
+XAIp acq_n ACQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                  ; static; a VSTORE-level high turns it fully off
+XAIn acq_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; static
 XDKp1 dkm m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; SCK decode, minimum
+XDKp4 dkm acq_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; SCK decode, minimum
 XDKp2 sck_v sb1 dkm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; SCK decode, minimum
 XDKp3 sck_v ACQ dkm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; SCK decode, minimum
-XDKn1 sck_v m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; SCK decode, minimum
+XDKn1 sck_v m3 dkq VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; SCK decode, minimum
+XDKn4 dkq acq_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; SCK decode, minimum
 XDKn2 sck_v sb1 dkn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; SCK decode, minimum
 XDKn3 dkn ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; SCK decode, minimum
 XDKip sck_n sck_v VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1               ; SCK decode, minimum

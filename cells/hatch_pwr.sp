@@ -106,6 +106,13 @@ Xcba boost_a aux_a cap_cmim w=36.5u l=36.5u                            ; 2 pF, 1
 Xcbb boost_b aux_b cap_cmim w=36.5u l=36.5u                            ; same as the A boost capacitor
 Xrsa boost_a boost_b VIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1          ; refills the idle boost node to VIN; small for its leak in power-down
 Xrsb boost_b boost_a VIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1          ; same as the A refresh switch
+* From a cold start the boost nodes sit at VSS, and a refresh switch gated by
+* the other boost node holds them there. The precharge takes its gate from
+* the plate pull-down's gate, a VSTORE-level node that is high only while its
+* boost node is low and its aux plate down, and its drain from the header, so
+* it adds no leak in power-down.
+Xpca boost_a pdg_a head VSS sg13_lv_nmos w=8u l=0.25u ng=2             ; near VIN Vgs = VSTORE - VIN, subthreshold at ss 0C, so wide
+Xpcb boost_b pdg_b head VSS sg13_lv_nmos w=8u l=0.25u ng=2             ; same as the A precharge
 * In power-down the clamps hold the boost nodes at VSS, and the aux pull-downs
 * their plates, so
 * the input switches are hard off with their sources near VSTORE.

@@ -267,6 +267,28 @@ Findings of the first transistor cut
        takes its gate from the other boost node and cannot refill its own, so the stage draws a
        tenth of its current.
      - High
-     - Open: a boost precharge to VIN that does not rely on the boost, and a cold start in the
-       overdrive bench.
-     - pce10 at slow (its power-stage block run); wake and loop at slow.
+     - A precharge NMOS on each boost node from the stage's VIN header, gated by its plate
+       pull-down's gate; the overdrive bench starts cold. 17.4 uA at 1.55 MHz at slow (was
+       1.85); drive_margin 1.53 at slow. It raised the power-down input current at fast to
+       30.5 nA (open).
+     - overdrive (cold start); pwrleak; pce10 at slow (its power-stage block run).
+   * - F13
+     - The loaded ring stalled at mid-rail at fast (FC 25), and the PCE bench read its start-up
+       edges as 9.6 MHz.
+     - High
+     - Current-starved stages with starvers at the rails and inputs at the output, in the ring
+       and the clock generator's delay stages; the PCE bench refuses a clock that stopped.
+     - osc; the PCE benches' oscillator block runs; tests/test_search.py.
+   * - F14
+     - While acquiring, SCK was decoded with the frozen third toggle's m3, which can come up
+       high from power-down, so SCK never rose and the controller stayed at the top level.
+     - High
+     - The decode leaves m3 out while ACQ is high.
+     - loop deck at typical (12 us, SCK running while acquiring).
+   * - F15
+     - At the top level the clock runs at 25 to 48 MHz near the pair, and SCLK lasts one clock
+       period against the sensor's 140 ns decision, so CMP held at 1 while VIN fell to 0.53 V.
+     - High
+     - Open: sense timing held over several periods at high levels, or a top level nearer
+       10 MHz.
+     - loop (pending).

@@ -15,11 +15,13 @@ PROBE = "xdut.xtop"
 
 def figures(data, vdd, vstore):
     time, vin = data["time"], data["v(vin)"]
+    # the last fall of PD: the decks give the controller its reset edge with a dip just after
+    # the operating point
     release = rising_edges(time, -data["v(pd)"], -vstore / 2)
     if len(release) == 0:
         raise MeasureError("power-down is never released")
     edges = rising_edges(time, data[f"v({PROBE}.sck)"], vstore / 2)
-    edges = edges[edges > release[0]]
+    edges = edges[edges > release[-1]]
     if len(edges) < LAST_PERIODS + 1:
         raise MeasureError(f"{len(edges)} sense periods after release, {LAST_PERIODS + 1} edges needed")
 
@@ -50,7 +52,7 @@ def figures(data, vdd, vstore):
     return {
         "vin_dev_mv": float(np.max(worst[-LAST_PERIODS:]) * 1e3),
         "pce_pct": float(efficiency * 100),
-        "settle_us": float((edges[entry] - release[0]) * 1e6) if len(inside) else float("nan"),
+        "settle_us": float((edges[entry] - release[-1]) * 1e6) if len(inside) else float("nan"),
         "attacks": int(np.sum((codes[entry + 1:] == TOP_FC) & (codes[entry:-1] != TOP_FC))),
         "fc_final": int(codes[-1]),
         "sense_periods": int(len(worst)),

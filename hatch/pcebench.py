@@ -9,7 +9,8 @@ import numpy as np
 
 from hatch import levels
 from hatch.measure import MeasureError, held, mean, pce, read_wrdata, rising_edges, whole_periods
-from hatch.search import fit_law, frequency_for_current, level_step, nearest_level, settled_after
+from hatch.search import (fit_law, frequency_for_current, level_step, nearest_level, running_to,
+                          settled_after)
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTLE_PERIODS = 8                 # measured run, from the clock's settling
@@ -141,13 +142,13 @@ Rload store 0 {r_load}
 * PINS
 * The operating point is taken in power-down; the controller's model gets its reset edge from
 * a 2 ns dip, and the macro wakes at 0.2 us. ngspice cuts the truncation tolerance to 1 for
-* XSPICE devices; xtrtol=7 keeps the analog default, as the controller's outputs are static here.
+* XSPICE devices; the analog default (xtrtol=7) stopped the top at fast at a ring reader's edge.
 Vpd_drive pd_drive 0 pwl(0 {vstore} 1n {vstore} 1.2n 0 3n 0 3.2n {vstore} 0.2u {vstore} 0.21u 0)
 Xpd_buffer pd pd_drive store 0 sg13g2_buf_1
 Vforce force 0 {vstore}
 {lvl_sources}
 .ic v(input)={vdd} v(store)={vstore}
-""" + CONTROL.replace("set wr_singlescale\n", "set wr_singlescale\nset xtrtol=7\n")
+""" + CONTROL
 
 
 def code_sources(prefix, value, width, vstore):
@@ -192,9 +193,10 @@ class Bench:
         for code in codes:
             pins, sources = code_sources("fc", code, 6, self.vstore)
             guess = levels.guess_frequency(code)
-            # the VSN and VSP reservoirs charge slowly at low codes, and the slow corner runs at
-            # about half the first guess: ten periods at half of it after the bias has started
-            stop = 10e-6 + 10 / (0.5 * guess)
+            # the clock settles within about 3 us of release at the 10 uW level, later at low
+            # codes, and the slow corner runs at about half the first guess: ten periods at half
+            # of it after 4 us
+            stop = 4e-6 + 10 / (0.5 * guess)
             text = OSC_DECK.format(code=code, header=self.header, netlist=self.netlist,
                                    vdd=self.vdd, vstore=self.vstore, code_pins=pins,
                                    code_sources=sources, wc1=wc, wc0=wc, saves="v(clk)",
@@ -204,6 +206,8 @@ class Bench:
             edges = rising_edges(data["time"], data["v(clk)"], self.vdd / 2)
             if len(edges) < 4:
                 raise MeasureError(f"oscillator at FC {code}: {len(edges)} edges, 4 needed")
+            # a ring that stalls after its first edges must not pass for a fast one
+            running_to(list(edges), data["time"][-1])
             frequencies.append((len(edges[-4:]) - 1) / (edges[-1] - edges[-4]))
             self.clock_start = max(self.clock_start, settled_after(list(edges)) - OSC_RELEASE)
             print(f"block oscillator FC {code}: {frequencies[-1] / 1e6:.4g} MHz, settled "
@@ -223,11 +227,11 @@ class Bench:
                                a_width=width, ga_on=2 * guard, gb_on=half + 2 * guard,
                                window=window, saves="v(ba) i(vin_meter)",
                                waves=f"stage{frequency / 1e6:.4g}.txt",
-                               step=f"{period / 200:.4g}", stop=f"{16 * period:.4g}")
+                               step=f"{period / 200:.4g}", stop=f"{11 * period:.4g}")
         data = self.simulate(f"stage{frequency / 1e6:.4g}", text, f"stage{frequency / 1e6:.4g}.txt",
                              ["v(ba)", "i(vin_meter)"])
         edges = rising_edges(data["time"], data["v(ba)"], self.vdd / 2)
-        first, last = whole_periods(edges, 6 * period, 8, data["time"][-1])
+        first, last = whole_periods(edges, 4 * period, 6, data["time"][-1])
         drawn = mean(data["time"], data["i(vin_meter)"], first, last)
         print(f"block stage at {frequency / 1e6:.4g} MHz: {drawn * 1e6:.4g} uA", file=sys.stderr)
         return drawn

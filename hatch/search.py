@@ -67,3 +67,16 @@ def settled_after(edges, tolerance=0.03, tail=3):
     if start > len(periods) - tail:
         raise MeasureError("the clock has not settled by the end of the record")
     return edges[start]
+
+
+def running_to(edges, end, periods=2):
+    """Refuses a clock that stopped: its last edge must lie within periods of its final period of end."""
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} edges: the clock never ran")
+    final = edges[-1] - edges[-2]
+    if not (final > 0 and end >= edges[-1]):
+        raise MeasureError("edges are not in rising order or lie past the record")
+    if end - edges[-1] > periods * final:
+        raise MeasureError(f"the clock stopped: no edge in the last {(end - edges[-1]) * 1e6:.3g} us, "
+                           f"{final * 1e6:.3g} us a period before")
+    return edges[-1]

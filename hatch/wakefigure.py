@@ -18,10 +18,12 @@ def first_crossing(time, signal, level, after):
 
 def figures(data, vdd, vstore):
     time = data["time"]
+    # the last fall of PD: the decks give the controller its reset edge with a dip just after
+    # the operating point
     release = rising_edges(time, -data["v(pd)"], -vstore / 2)
     if len(release) == 0:
         raise MeasureError("power-down is never released")
-    release = float(release[0])
+    release = float(release[-1])
 
     # bias: its mirror gate passes the replica's gate at 90 % of the designed current
     bias = first_crossing(time, data[f"v({PROBE}.xbias.n1)"] - data["v(replica)"], 0.0, release)

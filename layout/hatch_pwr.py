@@ -53,7 +53,7 @@ TWINS = {'TA': 'TB', 'PA': 'PB', 'BA': 'BB', 'GA_N': 'GB_N', 'boost_a': 'boost_b
          'xoa0': 'xob0', 'xoa1': 'xob1', 'xcba': 'xcbb', 'xcwa': 'xcwb', 'xcfa': 'xcfb'}
 TWINS.update({b: a for a, b in list(TWINS.items())})
 PREFIXES = ['ia', 'sa', 'xa', 'da', 'ua', 'psa', 'woa', 'pla', 'pua', 'axa', 'gia', 'lsa', 'lca', 'lba',
-            'gsa', 'gla', 'bsa']
+            'gsa', 'gla', 'bsa', 'pca']
 
 
 def mirror(name):
@@ -166,7 +166,7 @@ def phase_shifters():
 
 def power_devices():
     # the cross-coupled input switches and boost refresh by the axis, for short crossings
-    return [('nmos', ['xpda'], ['xina', 'xrsa', 'xcla', 'xfoot'], []),
+    return [('nmos', ['xpda'], ['xina', 'xrsa', 'xpca', 'xcla', 'xfoot'], []),
             ('pmos', ['xpua_l', 'xpua_s', 'xkpa', 'xaxa_p'], ['xhead'], [])]
 
 

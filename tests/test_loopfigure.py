@@ -82,3 +82,11 @@ def test_reversed_output_current_refused():
     data["i(vout_meter)"] = -data["i(vout_meter)"]
     with pytest.raises(MeasureError, match="reversed energy sign"):
         figures(data, VDD, VSTORE)
+
+
+def test_sense_periods_count_from_the_last_fall_of_power_down():
+    codes = [63] * 5 + [40] * 35
+    data = record(codes, lambda i: VDD + (0.2 if i < 5 else 0.012 if i < 30 else -0.007))
+    dip = (data["time"] > 0.1e-6) & (data["time"] < 0.3e-6)
+    data["v(pd)"] = np.where(dip, 0.0, data["v(pd)"])
+    assert figures(data, VDD, VSTORE)["settle_us"] == pytest.approx(5 * SENSE * 1e6, abs=9)

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from hatch.measure import MeasureError
-from hatch.search import fit_law, frequency_for_current, level_step, nearest_level, settled_after
+from hatch.search import (fit_law, frequency_for_current, level_step, nearest_level, running_to,
+                          settled_after)
 
 
 def test_law_from_three_codes():
@@ -75,3 +76,14 @@ def test_settling_refuses_a_short_or_unsettled_or_garbled_record():
         settled_after([0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 9.0])
     with pytest.raises(MeasureError, match="rising order"):
         settled_after([0.0, 1.0, 3.0, 2.0, 4.0, 5.0])
+
+
+def test_a_clock_running_to_the_end_and_one_that_stopped():
+    edges = [1e-6 * k for k in range(1, 11)]
+    assert running_to(edges, 10.5e-6) == edges[-1]
+    with pytest.raises(MeasureError, match="stopped"):
+        running_to(edges, 14e-6)
+    with pytest.raises(MeasureError):
+        running_to(edges[:2], 3e-6)
+    with pytest.raises(MeasureError):
+        running_to(edges, 9e-6)

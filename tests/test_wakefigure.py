@@ -35,3 +35,10 @@ def test_packet_needs_an_open_window():
 def test_no_value_without_bias():
     result = figures(record(bias_at=None, packet_at=10e-6), VDD, VSTORE)
     assert "t_packet_us" not in result and "t_bias_us" not in result
+
+
+def test_release_is_the_last_fall_of_power_down():
+    data = record(bias_at=12e-6, packet_at=30e-6)
+    dip = (data["time"] > 0.1e-6) & (data["time"] < 0.3e-6)
+    data["v(pd)"] = np.where(dip, 0.0, data["v(pd)"])
+    assert figures(data, VDD, VSTORE)["t_packet_us"] == pytest.approx(28.05, abs=0.1)

@@ -63,9 +63,9 @@ open-circuit voltage, and a halving step taken before it has come down ends near
 | Block | File | Job | Devices |
 |---|---|---|---|
 | hatch_bias | cells/hatch_bias.sp | self-biased beta multiplier, own start-up branch, 10 to 50 nA; VCTL header from VIN with its gate at VIN in power-down, VCTL clamp | 17 MOS |
-| hatch_osc | cells/hatch_osc.sp | three-stage ring on VCTL starved on both edges (CLK near 50 % duty), exponential code law on the starving current (four ranges by the input diode, a 4 + FC[3:0] mantissa) | 43 MOS |
-| hatch_clkgen | cells/hatch_clkgen.sp | guard line of three ring-copy stages (g = T/20), BA and BB, a window stage with code-selected legs, GA_N and GB_N, prescaler of four ripple toggles, SEN/SCLK, SCK shifter | 181 MOS |
-| hatch_pwr | cells/hatch_pwr.sp, layout/hatch_pwr.py | the two cross-coupled doublers, their drivers and window shifters; drawn | 124 MOS |
+| hatch_osc | cells/hatch_osc.sp | three-stage ring on VCTL starved on both edges (CLK near 50 % duty), exponential code law on the starving current (four ranges by the input diode, a 3 + FC[3:0] mantissa) | 42 MOS |
+| hatch_clkgen | cells/hatch_clkgen.sp | guard line of three ring-copy stages (g = T/20), BA and BB, a window stage with code-selected legs, GA_N and GB_N, prescaler of four ripple toggles, SEN/SCLK, SCK shifter | 187 MOS |
+| hatch_pwr | cells/hatch_pwr.sp, layout/hatch_pwr.py | the two cross-coupled doublers, their drivers, boost precharges and window shifters; drawn | 126 MOS |
 | hatch_sense | cells/hatch_sense.sp | StrongARM comparator on VCTL, switched divider of VSTORE, SEN and CMP shifters | 35 MOS |
 | hatch_core | cells/hatch_core.sp | the leaves wired, with estimated wire loads between them | |
 | hatch | cells/hatch.sp | core and controller (d_cosim, kit inverters on VSTORE) | 22 MOS in inverters |
@@ -147,15 +147,34 @@ per-corner sensor, bias and header figures are those of the CI run on commit 40d
 run gave the same worst values for these unchanged blocks (15.4 mV, 10.06 us, 1.26 nA, 2.67
 mV). Crossing corners are in doc/crossings.md.
 
-Two faults found in these runs are open. At ss, 0 C the power stage's gate boost does not
-start from a cold start (its refresh switches take their gates from the other boost node), so
-the stage draws a tenth of its current at slow. The loaded oscillator at fast is not monotonic
-in FC (9.6 MHz at FC 25, 3.3 MHz at FC 31, pce10's block runs). Both are in doc/failures.md
-and signoff/pending.
+The oscillator, the clock generator and the power stage changed after that run, and the
+table's rows for them are those of the previous cut. Figures of the current cut from
+`signoff sim` (one bench at one corner, 2026-12-23; power stage extracted from its third layout
+cut):
+
+| Row | Typical | Slow | Fast | Status |
+|---|---|---|---|---|
+| osc_high (at least 10 MHz) | 48.4 MHz | 10.71 MHz | 89.6 MHz | met |
+| osc_low (at most 0.3 MHz) | 0.067 MHz | 0.053 MHz | 0.276 MHz | met |
+| osc_first_edge (at most 5 us) | 0.011 us | 0.023 us | 0.008 us | met |
+| phase_violations / phase_pd_state | 0 / 1 | 0 / 1 | 0 / 1 | met |
+| control_path_power (at most 90 nW per MHz) | 145 | 107 | 259 | missed |
+| wake (at most 50 us) | 0.082 us | 0.14 us | not finished in 8 min | pending at fast |
+| drive_margin, extracted, cold start | | 1.53 | | met |
+| input_switch_overdrive, extracted, cold start | | -535 mV | | missed |
+| recharge_shortfall, extracted, cold start | | 25.3 mV | | missed |
+| pwr_pd_input_current (at most 25 nA), extracted | | | 30.5 nA | missed |
+| drawn_cycle_energy (signoff run signoff/hatch_pwr.toml) | 1.28 pJ | 1.31 pJ | 1.78 pJ | missed; DRC 0, LVS match, layout fault caught |
+
+The gate boost now starts from a cold start at ss, 0 C (the PCE bench's power-stage block deck
+at slow draws 17.4 uA at 1.55 MHz, was 1.85), and the loaded oscillator's law is monotonic at
+fast and slow. The closed loop does not yet work: at the top level the clock runs faster than
+the sensor can decide within one SCLK period (doc/design_review.rst, F15). The faults and their
+runs are in doc/failures.md.
 
 ## Simulation cost
 
-The whole top holds about 450 devices (clock generator 181, power stage 124, oscillator 43,
+The whole top holds about 450 devices (clock generator 187, power stage 126, oscillator 42,
 sensor 41, bias 20, controller inverters 22). Its extracted power stage is simulated with its
 fingers merged (see Layout). Measured by hand on the deck that hatch.pcebench writes for pce10
 at typical (level 24, 8 us, 2026-12-23):
@@ -169,14 +188,14 @@ at typical (level 24, 8 us, 2026-12-23):
 The CPU table allows 8 s a period, so the target is not met. Trapezoidal integration is also
 the more accurate one here: on the power stage alone gear at reltol 1e-4 delivered 3.6 % less
 charge to storage than a trapezoidal run at 1e-5 (doc/failures.md). The PCE benches use it.
-From VIN at Voc it stops at release, so the loop and wake benches keep gear. Each
+The loop and wake benches use it too, from the capacitors' initial conditions; the PCE benches' top run leaves trtol at 1 (xtrtol=7 stopped the top at fast). Each
 whole-circuit bench, counted in clock periods of the top:
 
 | Bench | Clock periods of the top | CPU | Minutes allowed |
 |---|---|---|---|
-| pce10, pce3, pce40, pce2, ctlpower | block runs (oscillator with the clock generator at two codes, power stage at two frequencies), then about 22 periods of the top, 44 with the correction run | 5 min of blocks, 7 to 14 min of top | 10 |
-| wake | about 20 in 20 us, after the bias starts, gear | about 12 min | 2 |
-| loop (`make loop`) | about 150 in 100 us (acquisition at CLK/4, then 16 periods a decision), gear | about 1.5 h | 8 |
+| pce10, pce3, pce40, pce2, ctlpower | block runs (oscillator with the clock generator at two codes, power stage at two frequencies for 11 periods), then about 22 periods of the top, 44 with the correction run | 4 min of blocks, 7 to 14 min of top | 10 |
+| wake | about 30 at the top level in the 0.45 us after release, trapezoidal | about 4 min at typical, over 8 at fast | 8 |
+| loop (`make loop`) | about 150 in 100 us (acquisition at CLK/4, then 16 periods a decision), trapezoidal | a 12 us run took 55 min at typical | 8 |
 
 ## Tools
 

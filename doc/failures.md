@@ -298,20 +298,74 @@ readers, one window stage with code-selected legs and a four-toggle prescaler (1
 
 ## Power stage at slow from a cold start
 
-- **The gate boost does not start at ss, 0 C** (the PCE bench's power-stage block run at slow,
+- **The gate boost did not start at ss, 0 C** (the PCE bench's power-stage block run at slow,
   1.55 MHz, extracted view, no initial conditions). Started from 0, as after power-down where
-  the clamps hold the boost nodes at VSS, the boost nodes swing only 0.17 to 0.69 V instead of
-  VIN to 2 VIN: each refresh switch has its gate on the other boost node, so it sees
-  Vgs = 0.69 - 0.55 = 0.14 V and cannot refill its node to VIN. The top plates then recharge
-  only to 0.455 V, the pushed plate stops at VSTORE, and the stage draws 1.8 uA at 1.55 MHz
-  against about 15 uA at first order. The overdrive bench did not show it, because it starts
-  the boost nodes at VIN. Open: the boost nodes need a precharge to VIN that does not rely on
-  the boost itself (a diode-connected device, or a refresh gate from the aux plate's
-  complement), and the overdrive bench a cold start.
+  the clamps hold the boost nodes at VSS, the boost nodes swung only 0.17 to 0.69 V instead of
+  VIN to 2 VIN: each refresh switch has its gate on the other boost node, and it stalls once
+  its overdrive falls to its body-raised threshold. The stage drew 1.85 uA at 1.55 MHz against
+  about 15 at first order. Each boost node now has a precharge NMOS from the stage's VIN
+  header, gated by its plate pull-down's gate (a VSTORE-level node, high only while that boost
+  node is low and its aux plate down, and low in power-down): 17.4 uA on the same deck.
+- **A warm start hid a low boost.** The overdrive bench started the boost nodes at VIN, and
+  charge conservation held them there. From cold they rest near 0.5 V at ss, 0 C, because
+  every refresh path has its Vgs near threshold: drive_margin at slow was 1.43 with a 2/0.13 um
+  precharge and is 1.53 with 8/0.25 um. The overdrive bench now starts cold (PD released at
+  10 ns, only VIN and VSTORE given initial conditions), and recharge_shortfall at slow reads
+  25.3 mV instead of 16.6.
+- **The precharge raised the power-down input current** at fast from 22.3 to 30.5 nA
+  (pwrleak), nearly independent of its size. Open; the header's leak through the precharge
+  drains is suspected.
+- **A PMOS precharge with its well on the boost node** forward-biases its source junction in
+  power-down, where the clamp holds the well at VSS with VIN at Voc. Rejected.
+- **The input switch's boost comes too late at slow** for T/8 of the 40 uW level's phase
+  (17.2 ns): the bench's phase buffer crosses half swing at 15.6 ns and the chain from BB to the
+  boost node (latch, weak-PMOS rise, two inverters, predriver, aux pull-up) takes about 17 ns
+  more. The boost would have to start from the end of the other phase. Open.
 
 ## Oscillator at fast, loaded by the clock generator
 
 - **Not monotonic in FC** (the PCE bench's oscillator block runs at fast, with the clock
   generator as load): 9.6 MHz at FC 25 and 3.3 MHz at FC 31, so the bench refused the law.
-  The oscillator bench alone, with fixed loads, gave a monotonic law at fast (0.235, 3.73 and
-  38.0 MHz at FC 0, 32 and 63). Open: not yet traced.
+  The ring at FC 25 had stopped after five edges and sat at mid-rail, and the bench read the
+  start-up edges as the frequency. With the input devices at the rails they sat in deep triode
+  at mid-rail, and the stage gain fell below 2 at ff, 70 C. The ring and the clock generator's
+  delay stages are now classic current-starved stages (starvers at the rails, inputs at the
+  output). Loaded law at fast: 0.635, 2.13, 3.09, 3.24, 10.7 and 89.6 MHz at FC 16, 25, 31, 32,
+  40 and 63; at slow 0.320, 1.02, 1.40, 1.43, 3.83 and 9.88 MHz (block decks, schematic). The
+  PCE bench now refuses a clock whose last edge lies more than two periods before the record's
+  end.
+- **osc_high at slow** was held by the VSN diode's headroom (0.477 V of 0.55 V whatever the
+  mantissa). Less gate load on the ring nodes and a wider code law (mantissa 3 + FC[3:0], range
+  weights 1, 7, 44 and 304, 1800:1) give 10.7 MHz at FC 63 at slow (osc bench); loaded by the
+  clock generator it is 9.88 MHz.
+- **FC 0 at fast is set by leakage.** Less FC 0 current lowered f only 2 %, and shorter inputs
+  let the ring die; the inputs stay 0.45 um and the switches short. f0 at fast is 0.276 MHz
+  against 0.3.
+- **Slow settling after release.** The reservoirs charged from the starving current (12.9 us
+  to settle at FC 14, with a 17 us stall after the first edge at typical). They are now 0.1 pF
+  on the opposite rails, so VCTL's rise pushes VSN and VSP past their working points and the
+  diodes pull them back at full current: 2.26 us at FC 27 at typical, 1.3 to 2.8 us at FC 25
+  to 32 at slow and fast. The rest is hatch_bias's own start-up overshoot.
+- **Window bench stops** with 'timestep too small' at node pd at typical and slow (and in the
+  loaded deck at FC 0); removing the PD pull-down of SCK or PD from the ring's output stage only
+  moved the stop. Open.
+
+## Whole circuit from power-down
+
+- **SCK never rose while acquiring** (loop deck, typical, trapezoidal, 1 us after release): the
+  decode was SCK = not (m3 or (sb1 and ACQ)), and the frozen third toggle came up from
+  power-down with m3 high, so SCK stayed low and the controller never left the top level. The
+  decode now leaves m3 out while ACQ is high (four devices more).
+- **The wake figure counted from the reset dip.** wake printed 2.26 us at typical, measured from
+  the 2 ns PD dip that gives the controller its reset edge; the wake and loop figures now count
+  from the last fall of PD (0.26 us on the same run).
+- **No operating point at slow with VIN at Voc.** VIN = 1.1 V lies above VSTORE = 1.0 V, gmin and
+  source stepping failed, and the transient started with the storage bank near 0 V, so PD
+  never rose (wake at slow: 'power-down is never released'). The wake and loop decks now start
+  from the capacitors' initial conditions (uic) and let the blocks park in power-down for 2 us:
+  wake 0.14 us at slow.
+- **Trapezoidal integration from Voc now runs through.** On the lean cut the loop deck at
+  typical ran 3 us with trapezoidal integration (61,000 points, 485 s) and with gear (84,000
+  points, 637 s). At VIN = Voc the clock runs at the top level near 70 MHz, and each period
+  costs about as many time points as one at 1.7 MHz, so the wake deck stops 0.6 us after
+  release.
