@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SETTLE_PERIODS = 8                 # measured run, from the clock's settling
 MEASURE_PERIODS = 10
 OSC_RELEASE = 0.105e-6             # power-down release in the oscillator deck
-TOP_RELEASE = 0.205e-6             # and in the run of the top
+TOP_RELEASE = 0.505e-6             # and in the run of the top
 VIN_TOLERANCE = 5e-3               # one level moves VIN by about 3 mV
 VSTORE_TOLERANCE = 3e-3
 CIN = "w=816u l=816u"              # 1 nF
@@ -140,15 +140,17 @@ Xbank store 0 cap_cmim {bank} ic={vstore}
 Rload store 0 {r_load}
 {dut}
 * PINS
-* The operating point is taken in power-down; the controller's model gets its reset edge from
-* a 2 ns dip, and the macro wakes at 0.2 us. ngspice cuts the truncation tolerance to 1 for
-* XSPICE devices; the analog default (xtrtol=7) stopped the top at fast at a ring reader's edge.
-Vpd_drive pd_drive 0 pwl(0 {vstore} 1n {vstore} 1.2n 0 3n 0 3.2n {vstore} 0.2u {vstore} 0.21u 0)
+* No operating point: at slow it failed and left the storage bank near 0 V. The run starts from
+* the capacitors' initial conditions with every other node at 0, PD rises within the first
+* nanoseconds (the controller's reset edge), the blocks park, and the macro wakes at 0.5 us.
+* ngspice cuts the truncation tolerance to 1 for XSPICE devices; the analog default
+* (xtrtol=7) stopped the top at fast at a ring reader's edge.
+Vpd_drive pd_drive 0 pwl(0 {vstore} 0.5u {vstore} 0.51u 0)
 Xpd_buffer pd pd_drive store 0 sg13g2_buf_1
 Vforce force 0 {vstore}
 {lvl_sources}
 .ic v(input)={vdd} v(store)={vstore}
-""" + CONTROL
+""" + CONTROL.replace("tran {step} {stop}", "tran {step} {stop} uic")
 
 
 def code_sources(prefix, value, width, vstore):

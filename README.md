@@ -159,7 +159,7 @@ cut):
 | osc_first_edge (at most 5 us) | 0.011 us | 0.023 us | 0.008 us | met |
 | phase_violations / phase_pd_state | 0 / 1 | 0 / 1 | 0 / 1 | met |
 | control_path_power (at most 90 nW per MHz) | 145 | 107 | 259 | missed |
-| wake (at most 50 us) | 0.082 us | 0.14 us | not finished in 8 min | pending at fast |
+| wake (at most 50 us), clean-clone run of a37aebe | 0.082 us | 0.14 us | 0.047 us | met |
 | drive_margin, extracted, cold start | | 1.53 | | met |
 | input_switch_overdrive, extracted, cold start | | -535 mV | | missed |
 | recharge_shortfall, extracted, cold start | | 25.3 mV | | missed |

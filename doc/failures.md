@@ -369,3 +369,10 @@ readers, one window stage with code-selected legs and a four-toggle prescaler (1
   points, 637 s). At VIN = Voc the clock runs at the top level near 70 MHz, and each period
   costs about as many time points as one at 1.7 MHz, so the wake deck stops 0.6 us after
   release.
+- **The PCE benches' top run at slow had no operating point either** (clean-clone run of
+  a37aebe: 'the power stage never switched' at levels 28 and 45): the storage bank started
+  near 0 V. The top run now starts from initial conditions too, with PD released at 0.5 us;
+  a 3 us run of the same deck held the bank at 1.0 V with BA switching.
+- **The oscillator block deck stops at low codes** with 'timestep too small' at node pd (FC 10
+  to 15, slow and fast, 0.4 to 2.3 us into the run), with trapezoidal integration or gear;
+  with a kit buffer driving PD the stop moved to the buffer's inner node. Open.
