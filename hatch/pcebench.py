@@ -262,8 +262,10 @@ class Bench:
         lvl_sources = "\n".join(f"Vlvl{bit} lvl{bit} 0 {self.vstore if (level >> bit) & 1 else 0}"
                                 for bit in range(6))
         if self.control:
+            # the control blocks' storage-side supply is metered inside the output meter, so
+            # the PCE of the same run still counts it as a loss
             dut = ("Vctl_meter vctl_head vctl 0\n"
-                   "Vstc_meter store vstc 0\n"
+                   "Vstc_meter vstore_pin vstc 0\n"
                    f"Xdut vin vstore_pin vstc vctl_head vctl 0 pd force {pins} hatch_split\n")
             extra = ["i(vctl_meter)", "i(vstc_meter)", "v(vctl)"]
             phase = "xdut.xcore.ba"
@@ -307,9 +309,8 @@ class Bench:
         if self.control:
             result["control"] = (mean(time, data["v(vctl)"] * data["i(vctl_meter)"], first, last)
                                  + mean(time, data["v(store)"] * data["i(vstc_meter)"], first, last))
-        else:
-            result["pce"] = pce(time, data["v(vin)"], data["i(vin_meter)"], data["v(store)"],
-                                data["i(vout_meter)"], first, last)["pce"]
+        result["pce"] = pce(time, data["v(vin)"], data["i(vin_meter)"], data["v(store)"],
+                            data["i(vout_meter)"], first, last)["pce"]
         print(f"run at level {level}: VIN {result['vin'] * 1e3:.2f} mV, VSTORE "
               f"{result['vstore'] * 1e3:.2f} mV, {result['f'] / 1e6:.4g} MHz, "
               f"{result['cpu_s_per_period']:.3g} s a period", file=sys.stderr)
@@ -342,15 +343,14 @@ class Bench:
         held("VSTORE", result["vstore"], self.vstore, VSTORE_TOLERANCE)
         if self.control:
             print(f"p_nw = {result['control'] * 1e9:.6g}")
-        else:
-            print(f"pce_pct = {result['pce'] * 100:.6g}")
+        print(f"pce_pct = {result['pce'] * 100:.6g}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Predicted level and measured run of the HATCH top")
     parser.add_argument("--power", type=float, required=True, help="available power, W")
     parser.add_argument("--band", choices=["windowed", "continuous", "all"], default="all")
-    parser.add_argument("--control", action="store_true", help="print the control blocks' power")
+    parser.add_argument("--control", action="store_true", help="meter the control supplies and print their power")
     arguments = parser.parse_args()
     try:
         Bench(arguments.power, arguments.band, arguments.control).run()
