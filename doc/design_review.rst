@@ -25,16 +25,16 @@ First review of the plan
        would show it.
      - High
      - hatch_ctrl runs on SCK = CLK/16 (CLK/4 while acquiring) from the transistor prescaler in
-       hatch_clkgen, so the prescaler's power is in every PCE run and in ctlpower.
-     - ctlpower; the controller's own power at the SCK rate waits for the stock-flow script
+       hatch_clkgen, so the prescaler's power is in every PCE run and in control_power.
+     - pce10 (p_nw, from its own metered run); the controller's own power at the SCK rate waits for the stock-flow script
        (signoff/pending: ctrl_flow).
    * - R2
      - A discontinuous 10 uW level runs at f/eta, so a plain control-power deck measures at the
        wrong code.
      - High
-     - ctlpower predicts the held level itself from block runs at its corner; pce10 prints eta
-       and f.
-     - ctlpower and pce10.
+     - pce10 predicts the held level from block runs at its corner, meters the control supplies
+       in the same run (control_power) and prints eta and f.
+     - pce10.
    * - R3
      - VIN-side switches near threshold at slow, so no code holds VIN.
      - High
@@ -200,7 +200,7 @@ Findings of the first transistor cut
      - High
      - Control path on VCTL from VIN; hand-written per-period logic; edges squared without
        crowbar.
-     - osc (p_nw_per_mhz); ctlpower (control_power).
+     - osc (p_nw_per_mhz); pce10 (control_power).
    * - F2
      - Bottom-plate pull-up predrivers charged the pull-up gates from VSTORE, about 0.3 pC of
        storage charge per edge.
