@@ -47,13 +47,14 @@ Xdut vin_dut vst 0 pd ba bb ga_n gb_n seg1 seg0 hatch_pwr
 
 .control
 * steps capped at 0.5 ns: at fast, longer steps stall inside the kit buffer that drives BA
-save v(vin) v(vst) vmi#branch v(xdut.ta) v(xdut.tb) v(xdut.pa) v(xdut.pb) v(xdut.boost_a) v(xdut.boost_b) v(xdut.pus_a) v(xdut.pus_b) v(xdut.pul_a) v(xdut.pul_b)
+save v(vin) v(vst) vmi#branch v(ba) v(bb) v(xdut.ta) v(xdut.tb) v(xdut.pa) v(xdut.pb) v(xdut.boost_a) v(xdut.boost_b) v(xdut.pus_a) v(xdut.pus_b) v(xdut.pul_a) v(xdut.pul_b)
 set p_pair = $&pair
 set p_half = $&half
 set p_storage = $&storage
 
 * 10 UW LEVEL, 2 MHZ
-* Gate drive is read over the last 3/4 of each conduction phase, after the boost edge.
+* Gate drive is read from T/8 after the other phase's pin rises to the end of
+* the conduction phase, after the boost edge.
 let f = 2e6
 let period = 1/f
 let guard = 0.04/f
@@ -62,9 +63,12 @@ let tstep = period/100
 tran $&tstep $&tstop 0 0.5n
 let t0 = tstop - period
 let ta = tstop - 4*period
-let tbh = t0 + period/8
+let half_swing = $p_pair / 2
+meas tran ba_rise when v(ba)=$&half_swing rise=last
+meas tran bb_rise when v(bb)=$&half_swing rise=last
+let tbh = ba_rise + period/8
 let tbe = t0 + period/2
-let tah = t0 + period/2 + period/8
+let tah = bb_rise + period/8
 let tae = tstop - 0.2n
 let vgs_ina = v(xdut.boost_b) - v(xdut.ta)
 let vgs_inb = v(xdut.boost_a) - v(xdut.tb)
@@ -131,9 +135,12 @@ let tstep = period/100
 tran $&tstep $&tstop 0 0.5n
 let t0 = tstop - period
 let ta = tstop - 8*period
-let tbh = t0 + period/8
+let half_swing = $p_pair / 2
+meas tran ba_rise when v(ba)=$&half_swing rise=last
+meas tran bb_rise when v(bb)=$&half_swing rise=last
+let tbh = ba_rise + period/8
 let tbe = t0 + period/2
-let tah = t0 + period/2 + period/8
+let tah = bb_rise + period/8
 let tae = tstop - 0.5n
 let vgs_ina = v(xdut.boost_b) - v(xdut.ta)
 let vgs_inb = v(xdut.boost_a) - v(xdut.tb)

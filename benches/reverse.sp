@@ -62,7 +62,8 @@ let period = 1/f
 let guard = 0.04/f
 let tstop = 10*period
 let tstep = period/400
-tran $&tstep $&tstop
+* Steps capped at 0.5 ns: longer ones stall inside the kit buffer that drives BA.
+tran $&tstep $&tstop 0 0.5n
 let ta = tstop - 4*period
 let tb = tstop - 2*period
 let ida = @n.xdut.xoa0.nsg13_lv_pmos[ids] + @n.xdut.xoa1.nsg13_lv_pmos[ids]
@@ -106,7 +107,7 @@ let period = 1/f
 let guard = 0.04/f
 let tstop = 16*period
 let tstep = period/400
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 0.5n
 let ta = tstop - 8*period
 let tb = tstop - 2*period
 let ida = @n.xdut.xoa0.nsg13_lv_pmos[ids] + @n.xdut.xoa1.nsg13_lv_pmos[ids]

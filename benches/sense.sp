@@ -22,10 +22,11 @@ RSOURCE VOC VIN {rsource}
 XCIN VIN 0 cap_cmim w=816u l=816u
 
 * SENSE TIMING
-* CLK 2 MHz, SCK = CLK/16: SEN over counts 1 to 3, SCLK over count 2.
+* CLK 2 MHz, SCK = CLK/16, as the clock generator decodes it while tracking: SEN over
+* counts 1 to 12, SCLK over count 11.
 .param tclk=500n tedge=1n
-VSEN SENSOURCE 0 PULSE(0 {vdd} {tclk} {tedge} {tedge} {3*tclk-tedge} {16*tclk})
-VSCLK SCLKSOURCE 0 PULSE(0 {vdd} {2*tclk} {tedge} {tedge} {tclk-tedge} {16*tclk})
+VSEN SENSOURCE 0 PULSE(0 {vdd} {tclk} {tedge} {tedge} {12*tclk-tedge} {16*tclk})
+VSCLK SCLKSOURCE 0 PULSE(0 {vdd} {11*tclk} {tedge} {tedge} {tclk-tedge} {16*tclk})
 XBSEN SEN SENSOURCE VDRIVE 0 sg13g2_buf_1
 XBSCLK SCLK SCLKSOURCE VDRIVE 0 sg13g2_buf_1
 
@@ -99,6 +100,21 @@ tran 10n 24.5u
 meas tran ictl avg vctl#branch from=8.25u to=24.25u
 meas tran istore avg vstore#branch from=8.25u to=24.25u
 let p_nw = -1e9*(ictl*$p_pair + istore*$p_storage)
+set r_pnw = $&p_nw
+
+* HELD TAP AT THE TOP LEVEL
+* FC 63, 48 MHz at typical, tracking: the divider is open from SEN's rise to SCLK's, ten
+* clock periods. The tap starts at its value and is read just before the last decision,
+* after 15 us, where it has drifted within a few percent of its steady state.
+alterparam tclk = 20.7n
+alterparam tend = 15u
+reset
+tran 2n 15u
+let periods = floor((15u - 11*20.7n)/(16*20.7n))
+let tread = 11*20.7n + periods*16*20.7n - 1n
+meas tran tap_held find v(XDUT.TAP) at=$&tread
+let tap_err_mv = 1000*(tap_held - 6/11*$p_storage)
+set r_tap = $&tap_err_mv
 
 let trip_err_mv = $r_err
 let kick_diff_mv = $r_kdiff
@@ -106,7 +122,9 @@ let kick_tap_mv = $r_ktap
 let t_decide_ns = $r_tdec
 let tap_ratio = $r_ratio
 let tflip_us = 1e6*$r_tflip
-print kick_diff_mv kick_tap_mv t_decide_ns tap_ratio p_nw tflip_us
+let tap_err_mv = $r_tap
+let p_nw = $r_pnw
+print kick_diff_mv kick_tap_mv t_decide_ns tap_ratio p_nw tflip_us tap_err_mv
 if $r_tflip > 40e-6
   print trip_err_mv
 else

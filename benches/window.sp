@@ -60,7 +60,6 @@ XLF0 fc0 0 cparasitic c=5f
 XLW1 wc1 0 cparasitic c=5f
 XLW0 wc0 0 cparasitic c=5f
 
-.ic v(xdut.m0)=0 v(xdut.s0)=0 v(xdut.m1)=0 v(xdut.s1)=0 v(xdut.m2)=0 v(xdut.s2)=0 v(xdut.m3)=0 v(xdut.s3)=0
 .save v(clk) v(ga_n) v(gb_n) v(wc1) v(wc0) v(vctl) v(vst)
 
 .control

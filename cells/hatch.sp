@@ -34,7 +34,9 @@ Xinv_acq acq q_acq VSTORE VSS sg13g2_inv_1
 Xload_sck sck VSS cparasitic c=3f
 Xload_cmp cmp VSS cparasitic c=3f
 
-.model hatch_adc adc_bridge(in_low={0.45 * vstore} in_high={0.55 * vstore}
+* One threshold: an unknown band between two would pass each slow SCK rise as 0, x, 1, which the
+* controller counts as two rising edges.
+.model hatch_adc adc_bridge(in_low={0.5 * vstore} in_high={0.5 * vstore}
 + rise_delay=1e-10 fall_delay=1e-10)
 .model hatch_dac dac_bridge(out_low={vstore} out_high=0 out_undef={0.5 * vstore}
 + t_rise=2e-10 t_fall=2e-10)

@@ -128,6 +128,19 @@ XGBn4 gb_m2 cont VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; conti
 * inverters, off while their pass gate writes: a ratioed keeper that a pass gate beats at
 * ss, 0 C is too weak at ff, 70 C, and the reverse, since long lv devices have low
 * thresholds. Each slave node is driven while its master is open, so it feeds the master.
+
+* RESET
+* In power-down CLK is low, so s0 and the masters m1 to m3 hold and the other side of each
+* toggle follows them: clearing those four nodes gives s0 = m1 = m2 = m3 = 0 and
+* s1 = s2 = s3 = 1, a state that no pass gate contradicts. VCTL rises only after PD has
+* fallen, so the reset is released through an RC of about 40 ns to hold the latches while
+* VCTL comes up.
+XRSTR PD rst VSS rhigh w=0.5u l=40u                                      ; 80 squares, about 130 kohm
+XRSTC rst VSS cap_cmim w=14u l=14u                                       ; 0.3 pF: tau 40 ns, VCTL's rise is 15 ns at slow
+XRST0 s0 rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; beats a clocked keeper, VSTORE-level gate
+XRST1 m1 rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; as XRST0
+XRST2 m2 rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; as XRST0
+XRST3 m3 rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                  ; as XRST0
 * q0: toggles on every CLK rise
 XT0mn m0 clk_n s0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                   ; pass gate, beats the clocked keeper at ss, 0 C
 XT0mp m0 CLK s0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1                     ; pass gate, beats the clocked keeper at ss, 0 C
@@ -208,7 +221,7 @@ XT3ln1 ks3n sb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; clock
 
 * DECODE
 * Four-period slots j = 0 to 3 carry (s2, m3) = 10, 01, 11, 00. act is slot 2 or ACQ;
-* in an active slot SEN = not s1 or m1 (periods 1 to 3), SCLK = not s1 and m1 (period 2).
+* in an active slot SCLK = not s1 and m1 (period 2).
 * SCK rises with m3 falling at the end of slot 2, or with s1 while acquiring.
 XDAp1 dam s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; decode of the sense slot, minimum
 XDAp2 dam m3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                    ; decode of the sense slot, minimum
@@ -216,13 +229,21 @@ XDAp3 act_n ACQ dam VDD sg13_lv_pmos w=0.3u l=0.13u ng=1                 ; decod
 XDAn1 act_n s2 dan VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                 ; decode of the sense slot, minimum
 XDAn2 dan m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                   ; decode of the sense slot, minimum
 XDAn3 act_n ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; decode of the sense slot, minimum
-* SEN = not (act_n or (s1 and mb1))
-XDEp1 dem act_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                ; two in series drive SEN, about 13 fF
-XDEp2 SEN s1 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                    ; as XDEp1
-XDEp3 SEN mb1 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                   ; as XDEp1
-XDEn1 SEN act_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; SEN pull-down, static most of the time
-XDEn2 SEN s1 den VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; SEN pull-down, static most of the time
-XDEn3 den mb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                   ; SEN pull-down, static most of the time
+* SEN = not ((ACQ and s1 and mb1) or (not ACQ and not s2 and not m3)). While tracking SEN
+* spans slots 0 to 2, so the sensor's divider window can open ten periods ahead of SCLK;
+* while acquiring it spans periods 1 to 3 of every slot.
+XDEp1 dem ACQ VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                  ; two in series drive SEN, about 13 fF; a VSTORE-level high turns it fully off
+XDEp2 dem s1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                   ; as XDEp1
+XDEp3 dem mb1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                  ; as XDEp1
+XDEp4 SEN acq_n dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                ; as XDEp1
+XDEp5 SEN sb2 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                  ; as XDEp1
+XDEp6 SEN mb3 dem VDD sg13_lv_pmos w=0.8u l=0.13u ng=1                  ; as XDEp1
+XDEn1 SEN ACQ den1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                 ; SEN pull-down, static most of the time
+XDEn2 den1 s1 den2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                 ; SEN pull-down, static most of the time
+XDEn3 den2 mb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                 ; SEN pull-down, static most of the time
+XDEn4 SEN acq_n den3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1               ; SEN pull-down, static most of the time
+XDEn5 den3 sb2 den4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                ; SEN pull-down, static most of the time
+XDEn6 den4 mb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1                 ; SEN pull-down, static most of the time
 * SCLK = not (act_n or s1 or mb1)
 XDLp1 dlm1 act_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1                 ; three in series drive SCLK, about 13 fF
 XDLp2 dlm2 s1 dlm1 VDD sg13_lv_pmos w=1u l=0.13u ng=1                    ; as XDLp1

@@ -10,6 +10,7 @@ Xpdn_n pd_n PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; static
 Xpdv_p pdv pd_n VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1               ; static; VIN-level power-down
 Xpdv_n pdv pd_n foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1              ; static
 Xhead head pdv VIN VIN sg13_lv_pmos w=48u l=0.25u ng=8                 ; L = 0.25 um: same current at slow, a sixth of the leak at fast
+Xhpc headp pdv VIN VIN sg13_lv_pmos w=2u l=0.25u ng=1                  ; precharges only: its leak into the clamped boost nodes is a 24th of the main header's
 Xs1n_p seg1_n SEG1 VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1      ; static
 Xs1n_n seg1_n SEG1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1            ; static
 Xfoot foot pd_n VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4                ; Vgs = VSTORE, 130 ohm at slow in series with a pull-down
@@ -19,12 +20,12 @@ Xfoot foot pd_n VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4                ; Vgs = V
 * leads on the rising phase and ub on the falling one. The pull-downs follow
 * ua and the pull-ups ub, so a pull-down is always off before its pull-up is
 * on, and the other way. Power-down leaves the latch at phase low.
-Xia_p ba_n BA VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1                   ; one gate on the phase wire
-Xia_n ba_n BA foot VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; one gate on the phase wire
-Xsa_1 ua_a BA VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                   ; 2.5x the latch PMOS at slow, Vgs = VIN
-Xsa_2 ub_a ba_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                 ; 2.5x the latch PMOS at slow, Vgs = VIN
-Xsa_3 ua_a ub_a VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1           ; 2.8 uA at slow
-Xsa_4 ub_a ua_a VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1           ; 2.8 uA at slow
+Xia_p ba_n BA VIN VIN sg13_lv_pmos w=3u l=0.13u ng=1                   ; 1 ns into the latch NMOS gate at slow
+Xia_n ba_n BA foot VSS sg13_lv_nmos w=1u l=0.13u ng=1                  ; Vgs = VIN
+Xsa_1 ua_a BA VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1                 ; 1.9x the latch PMOS at slow, Vgs = VIN
+Xsa_2 ub_a ba_n VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1               ; 1.9x the latch PMOS at slow, Vgs = VIN
+Xsa_3 ua_a ub_a VSTORE VSTORE sg13_lv_pmos w=0.15u l=0.5u ng=1         ; 5.6 uA at slow: the drawn latch nodes doubled the weak side's 9 ns
+Xsa_4 ub_a ua_a VSTORE VSTORE sg13_lv_pmos w=0.15u l=0.5u ng=1         ; 5.6 uA at slow
 Xxa_p x_a ua_a VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1          ; minimum load on the latch
 Xxa_n x_a ua_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; minimum load on the latch
 Xda_p1 pdg_am x_a VSTORE VSTORE sg13_lv_pmos w=1u l=0.5u ng=1          ; long: pull-down on 2 ns after the pull-ups are off
@@ -53,12 +54,12 @@ Xpda PA pdg_a foot VSS sg13_lv_nmos w=6u l=0.13u ng=2                  ; 190 ohm
 Xkpa PA pd_n VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1                  ; parks the plate at VIN in power-down
 
 * PHASE B: SHIFTER TO VSTORE
-Xib_p bb_n BB VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1                   ; same as phase A
-Xib_n bb_n BB foot VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; same as phase A
-Xsb_1 ua_b BB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                   ; same as phase A
-Xsb_2 ub_b bb_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                 ; same as phase A
-Xsb_3 ua_b ub_b VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1           ; same as phase A
-Xsb_4 ub_b ua_b VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1           ; same as phase A
+Xib_p bb_n BB VIN VIN sg13_lv_pmos w=3u l=0.13u ng=1                   ; same as phase A
+Xib_n bb_n BB foot VSS sg13_lv_nmos w=1u l=0.13u ng=1                  ; same as phase A
+Xsb_1 ua_b BB VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1                 ; same as phase A
+Xsb_2 ub_b bb_n VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1               ; same as phase A
+Xsb_3 ua_b ub_b VSTORE VSTORE sg13_lv_pmos w=0.15u l=0.5u ng=1         ; same as phase A
+Xsb_4 ub_b ua_b VSTORE VSTORE sg13_lv_pmos w=0.15u l=0.5u ng=1         ; same as phase A
 Xxb_p x_b ua_b VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1          ; same as phase A
 Xxb_n x_b ua_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1                ; same as phase A
 Xdb_p1 pdg_bm x_b VSTORE VSTORE sg13_lv_pmos w=1u l=0.5u ng=1          ; same as phase A
@@ -98,24 +99,40 @@ Xcfb4 TB PB cap_cmim w=64.5u l=64.5u                                   ; 6.2 pF 
 * GATE BOOST
 * Auxiliary cross-coupled doubler. Its top nodes swing VIN to 2 VIN and carry
 * only gate load, so the input switch keeps Vgs near VIN at the end of its phase.
-Xaxa_p aux_a pus_a head VIN sg13_lv_pmos w=20u l=0.25u ng=4            ; 3 ns edge into the boosted gate at slow
-Xaxa_n aux_a ub_an VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; off with the aux pull-up's on edge, so the boost never floats
-Xaxb_p aux_b pus_b head VIN sg13_lv_pmos w=20u l=0.25u ng=4            ; same as the A aux pull-up
-Xaxb_n aux_b ub_bn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1              ; same as the A aux pull-down
-Xcba boost_a aux_a cap_cmim w=36.5u l=36.5u                            ; 2 pF, 10x the input switch gate
-Xcbb boost_b aux_b cap_cmim w=36.5u l=36.5u                            ; same as the A boost capacitor
+* An input switch's boost is launched by a NAND of its own plate's pull-down
+* gate and the other phase's buffered shifter output. It rises once that plate
+* is down and the other phase is up, and never overlaps the other boost in the
+* guard, where each would drain the other through its refresh switch. The NAND
+* runs on VSTORE so that the boost ends before the plate's own pull-up at slow
+* and 10 MHz. The aux pull-down returns through the footer, because in
+* power-down the aux pull-up sits near Vsg = 0 behind the header.
+Xlna_p1 launch_b pdg_a VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1     ; beside its plate's pull-down, so the slow pdg_a wire stays short
+Xlna_p2 launch_b ub_bb VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u ng=1     ; ends the boost: 25 fF of aux gates in 0.3 ns
+Xlna_n1 launch_b pdg_a launch_bm VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; the last input at slow and high f
+Xlna_n2 launch_bm ub_bb foot VSS sg13_lv_nmos w=2u l=0.13u ng=1         ; footed for power-down
+Xaxa_p aux_b launch_b head VIN sg13_lv_pmos w=12u l=0.13u ng=2          ; 3 ns edge into the boosted gate at slow; off hard at VSTORE
+Xaxa_n aux_b launch_b foot VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; Vgs = VSTORE: off before the plate's pull-up at 10 MHz
+Xlnb_p1 launch_a pdg_b VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u ng=1     ; same as the launch NAND of switch A
+Xlnb_p2 launch_a ub_ab VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u ng=1     ; same as the launch NAND of switch A
+Xlnb_n1 launch_a pdg_b launch_am VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; same as the launch NAND of switch A
+Xlnb_n2 launch_am ub_ab foot VSS sg13_lv_nmos w=2u l=0.13u ng=1         ; same as the launch NAND of switch A
+Xaxb_p aux_a launch_a head VIN sg13_lv_pmos w=12u l=0.13u ng=2          ; same as the aux driver of switch A
+Xaxb_n aux_a launch_a foot VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; same as the aux driver of switch A
+Xcba boost_a aux_a cap_cmim w=36.5u l=55u                              ; 3 pF, 15x the input switch gate: each % of boost lost is 5 mV of drive at slow
+Xcbb boost_b aux_b cap_cmim w=36.5u l=55u                              ; same as the A boost capacitor
 Xrsa boost_a boost_b VIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1          ; refills the idle boost node to VIN; small for its leak in power-down
 Xrsb boost_b boost_a VIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1          ; same as the A refresh switch
 * From a cold start the boost nodes sit at VSS, and a refresh switch gated by
 * the other boost node holds them there. The precharge takes its gate from
 * the plate pull-down's gate, a VSTORE-level node that is high only while its
-* boost node is low and its aux plate down, and its drain from the header, so
-* it adds no leak in power-down.
-Xpca boost_a pdg_a head VSS sg13_lv_nmos w=8u l=0.25u ng=2             ; near VIN Vgs = VSTORE - VIN, subthreshold at ss 0C, so wide
-Xpcb boost_b pdg_b head VSS sg13_lv_nmos w=8u l=0.25u ng=2             ; same as the A precharge
-* In power-down the clamps hold the boost nodes at VSS, and the aux pull-downs
-* their plates, so
-* the input switches are hard off with their sources near VSTORE.
+* boost node is low and its aux plate down. In power-down it sits at Vgs = 0
+* with the full VIN across it into the clamped boost node, so its drain comes
+* from a narrow header of its own rather than the stage's wide one.
+Xpca boost_a pdg_a headp VSS sg13_lv_nmos w=8u l=0.25u ng=2            ; near VIN Vgs = VSTORE - VIN, subthreshold at ss 0C, so wide
+Xpcb boost_b pdg_b headp VSS sg13_lv_nmos w=8u l=0.25u ng=2            ; same as the A precharge
+* In power-down the clamps hold the boost nodes at VSS and the aux pull-downs
+* hold their plates, so the input switches are hard off with their sources
+* near VSTORE.
 Xcla boost_a PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               ; static
 Xclb boost_b PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               ; static
 
@@ -149,8 +166,8 @@ Xlsa_pc wc_a wo_a well_a well_a sg13_lv_pmos w=0.15u l=2u ng=1         ; 1.4 uA 
 Xlsa_po wo_a wc_a well_a well_a sg13_lv_pmos w=0.15u l=2u ng=1         ; 1.4 uA at slow
 Xlca_p wn_a wo_a well_a well_a sg13_lv_pmos w=0.5u l=0.13u ng=1        ; follows wo, whose fall is the fast closing edge
 Xlca_n wn_a wo_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1              ; minimum load on the latch
-Xlba_p win_a wn_a well_a well_a sg13_lv_pmos w=2u l=0.13u ng=1         ; drives both segment gates inputs
-Xlba_n win_a wn_a VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; closing edge
+Xlba_p win_a wn_a well_a well_a sg13_lv_pmos w=1u l=0.13u ng=1         ; drives the small-segment NAND only
+Xlba_n win_a wn_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1             ; closing edge
 
 * WINDOW SHIFTER B (VIN TO WELL RAIL)
 Xgib_p gon_b GB_N VIN VIN sg13_lv_pmos w=2u l=0.25u ng=1               ; same as shifter A
@@ -163,27 +180,31 @@ Xlsb_pc wc_b wo_b well_b well_b sg13_lv_pmos w=0.15u l=2u ng=1         ; same as
 Xlsb_po wo_b wc_b well_b well_b sg13_lv_pmos w=0.15u l=2u ng=1         ; same as shifter A
 Xlcb_p wn_b wo_b well_b well_b sg13_lv_pmos w=0.5u l=0.13u ng=1        ; same as shifter A
 Xlcb_n wn_b wo_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1              ; same as shifter A
-Xlbb_p win_b wn_b well_b well_b sg13_lv_pmos w=2u l=0.13u ng=1         ; same as shifter A
-Xlbb_n win_b wn_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; same as shifter A
+Xlbb_p win_b wn_b well_b well_b sg13_lv_pmos w=1u l=0.13u ng=1         ; same as shifter A
+Xlbb_n win_b wn_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1             ; same as shifter A
 
 * OUTPUT GATE DRIVERS (WELL RAIL)
-* NAND from the bulk-selector node, so an off switch has its gate at max(top, VSTORE)
+* Supplied from the bulk-selector node, so an off switch has its gate at max(top, VSTORE)
 Xgsa_p1 gate_a0 win_a well_a well_a sg13_lv_pmos w=1u l=0.13u ng=1     ; small-segment NAND pull-up, 1 um for the 8 um switch gate
 Xgsa_p2 gate_a0 SEG0 well_a well_a sg13_lv_pmos w=0.5u l=0.13u ng=1    ; static
 Xgsa_n1 gate_a0 win_a gsa_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1       ; twice the PMOS for the two-high stack
 Xgsa_n2 gsa_mid SEG0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; twice the PMOS for the two-high stack
-Xgla_p1 gate_a1 win_a well_a well_a sg13_lv_pmos w=3u l=0.13u ng=1     ; large-segment NAND, 3x the small one for the 24 um switch
-Xgla_p2 gate_a1 SEG1 well_a well_a sg13_lv_pmos w=0.5u l=0.13u ng=1    ; static
-Xgla_n1 gate_a1 win_a gla_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1       ; twice the PMOS for the two-high stack
-Xgla_n2 gla_mid SEG1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1            ; twice the PMOS for the two-high stack
+Xlla_p1 winl_am wn_a well_a well_a sg13_lv_pmos w=1u l=0.13u ng=1     ; large-segment window, so win_a no longer drives its gates
+Xlla_p2 winl_a seg1_n winl_am well_a sg13_lv_pmos w=1u l=0.13u ng=1    ; held low with SEG1 off, so the large driver stays quiet
+Xlla_n1 winl_a wn_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1           ; closing edge
+Xlla_n2 winl_a seg1_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; static
+Xgla_p1 gate_a1 winl_a well_a well_a sg13_lv_pmos w=3u l=0.13u ng=1    ; large-segment driver, 3x the small NAND for the 24 um switch
+Xgla_n1 gate_a1 winl_a VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1          ; opening edge
 Xgsb_p1 gate_b0 win_b well_b well_b sg13_lv_pmos w=1u l=0.13u ng=1     ; same as the A small-segment NAND
 Xgsb_p2 gate_b0 SEG0 well_b well_b sg13_lv_pmos w=0.5u l=0.13u ng=1    ; same as the A small-segment NAND
 Xgsb_n1 gate_b0 win_b gsb_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1       ; same as the A small-segment NAND
 Xgsb_n2 gsb_mid SEG0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; same as the A small-segment NAND
-Xglb_p1 gate_b1 win_b well_b well_b sg13_lv_pmos w=3u l=0.13u ng=1     ; same as the A large-segment NAND
-Xglb_p2 gate_b1 SEG1 well_b well_b sg13_lv_pmos w=0.5u l=0.13u ng=1    ; same as the A large-segment NAND
-Xglb_n1 gate_b1 win_b glb_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1       ; same as the A large-segment NAND
-Xglb_n2 glb_mid SEG1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1            ; same as the A large-segment NAND
+Xllb_p1 winl_bm wn_b well_b well_b sg13_lv_pmos w=1u l=0.13u ng=1     ; same as the A large-segment window
+Xllb_p2 winl_b seg1_n winl_bm well_b sg13_lv_pmos w=1u l=0.13u ng=1    ; same as the A large-segment window
+Xllb_n1 winl_b wn_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1           ; same as the A large-segment window
+Xllb_n2 winl_b seg1_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; same as the A large-segment window
+Xglb_p1 gate_b1 winl_b well_b well_b sg13_lv_pmos w=3u l=0.13u ng=1    ; same as the A large-segment driver
+Xglb_n1 gate_b1 winl_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1          ; same as the A large-segment driver
 
 * OUTPUT SWITCHES
 Xoa0 VSTORE gate_a0 TA well_a sg13_lv_pmos w=8u l=0.13u ng=2           ; small segment, 350 ohm at ss 0C

@@ -1,15 +1,26 @@
 .subckt hatch_sense VDD VSTORE VSS VIN SEN SCLK CMP
 
 * SAMPLE WINDOW
-* The divider conducts from SEN's rise to SCLK's rise only. DONE_N falls at SCLK and is
-* set again while SEN is low, so the tap is restored in the period before the decision,
-* floats through it and gets its kick charge back at precharge.
+* The divider conducts from SEN's rise until SCLK rises or a 0.5 us timer runs out,
+* whichever comes first. DONE_N falls at either and is set again while SEN is low, so the
+* tap floats through the decision and gets its kick charge back at precharge. SEN rises
+* several periods ahead of SCLK, so at high levels the window spans most of a sense
+* period and the chain's own capacitance settles before it is cut, while at low levels
+* the timer bounds the divider's energy.
 XDONEP DONE DONE_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1          ; DONE follows DONE_N fast
 XDONEN DONE DONE_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XKEEPP DONE_N DONE VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1            ; weak keeper, overdriven by set and clear
 XKEEPN DONE_N DONE VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1            ; the clear is a PMOS at Vsg 0.55 V, ss 0 C
 XSET DONE_N SCLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1            ; SCLK ends the window
 XCLEAR DONE_N SEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1             ; rearms while SEN is low
+XSETT DONE_N TIMER VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1          ; the timer ends the window
+
+* TIMER
+XSENNP SEN_N SEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSENNN SEN_N SEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XRTIME SEN TIMER VSS rhigh w=0.5u l=136u b=6                         ; 7 segments, 3.1 Mohm
+XCTIME TIMER VSS cap_cmim w=6.8u l=6.8u                              ; 69 fF: crosses XSETT's threshold after 0.6 us, 25 fJ a decision
+XRTIMEN TIMER SEN_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1         ; empties the timer while SEN is low
 
 * WINDOW SHIFTER
 * NAND on VSTORE of two VCTL-level inputs: with VCTL cut every input reads 0, so the
@@ -31,12 +42,29 @@ XRUP TOP TAP VSS rhigh w=0.5u l=136u b=4                             ; 5 segment
 XRDOWN TAP LOW VSS rhigh w=0.5u l=136u b=4                           ; 5 segments
 XSWBOT LOW OPEN LOWEND VSS sg13_hv_nmos w=1u l=0.45u ng=1            ; thick oxide: 4 pA off at fast, lv leaks 2 nA
 XRBOTTOM LOWEND VSS VSS rhigh w=0.5u l=136.54u                       ; one segment plus the others' bend share
-XCTAP TAP VSS cap_cmim w=26u l=26u                                   ; 1 pF, kick 15 mV common mode
+
+* HOLD CAPACITOR
+* Eleven equal units, six to VSTORE and five to VSS: the capacitors alone divide VSTORE by
+* the resistors' ratio, so the tap is at its value from power-up and follows storage ripple
+* between decisions. The divider only corrects their mismatch and leakage.
+XCTAP1 TAP VSTORE cap_cmim w=7.8u l=7.8u                             ; 91 fF a unit, 1 pF in all, kick 15 mV common mode
+XCTAP2 TAP VSTORE cap_cmim w=7.8u l=7.8u
+XCTAP3 TAP VSTORE cap_cmim w=7.8u l=7.8u
+XCTAP4 TAP VSTORE cap_cmim w=7.8u l=7.8u
+XCTAP5 TAP VSTORE cap_cmim w=7.8u l=7.8u
+XCTAP6 TAP VSTORE cap_cmim w=7.8u l=7.8u
+XCTAP7 TAP VSS cap_cmim w=7.8u l=7.8u
+XCTAP8 TAP VSS cap_cmim w=7.8u l=7.8u
+XCTAP9 TAP VSS cap_cmim w=7.8u l=7.8u
+XCTAP10 TAP VSS cap_cmim w=7.8u l=7.8u
+XCTAP11 TAP VSS cap_cmim w=7.8u l=7.8u
 
 * INPUT
-* The VIN side copies the tap's capacitance, so the gate-charge kick is common mode while
-* both float through the decision.
-XRIN VIN INP VSS rhigh w=0.5u l=136u b=10                            ; 4.8 Mohm, 5 us: 10 % recovery within a 2 MHz decision
+* The VIN side copies the tap's capacitance and floats with it from SCLK's rise to the
+* precharge, so the gate-charge kick is common mode and both get it back. The filter can
+* then be short against the decision spacing without letting the input recover alone.
+XRIN VIN INR VSS rhigh w=0.5u l=136u                                 ; 0.44 Mohm, 0.44 us: a fifth of 8 periods at 10 uW
+XINSW INP SCLK INR VDD sg13_lv_pmos w=0.15u l=0.13u ng=1             ; Vsg = VCTL while SCLK is low; 0.1 fC of channel charge
 XCINP INP VSS cap_cmim w=26u l=26u
 
 * STRONGARM

@@ -3,10 +3,10 @@ Design review
 
 This is the one review table of HATCH. It holds the findings of the plan's first review (R1 to
 R14), the cases of the second review of the plan (C1, C2), the findings on the plan as amended
-after the first transistor cut (S1 to S5), and the faults that our own runs showed
-(F1 to F12). Each row gives the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. Figures are in the README's results table, with the run that
-made them.
+after the first transistor cut (S1 to S5), the third review of the landed circuit (T1 to
+T14), and the faults that our own runs showed (F1 to F16). Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it. Figures
+are in the README's results table, with the run that made them.
 
 First review of the plan
 ------------------------
@@ -292,3 +292,128 @@ Findings of the first transistor cut
      - Open: sense timing held over several periods at high levels, or a top level nearer
        10 MHz.
      - loop (pending).
+
+Third review: the landed circuit with its drawn power stage
+-----------------------------------------------------------
+
+The third round read the netlists of the landed circuit and measured the whole top's cost on
+pce10's own deck (T1 to T8), then worked cases through the amended plan (T9 to T13) and ran
+pce10's procedure at each corner (T14). The runs named below are `signoff sim` runs of one
+bench at one corner, or the controller bench in Icarus, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The held tap started at 0 V and was restored only from SEN to SCLK, one clock period a
+       decision, so it settled 70 mV high at 48 MHz /16; the VIN input's 4.8 us filter lagged
+       the controller's wait.
+     - High
+     - The hold capacitor is split between VSTORE and VSS in the divider's ratio, so the tap
+       is at its value from power-up; SEN opens the divider up to 10 periods before SCLK and
+       an RC timer closes it after 0.6 us; the input filter is 0.44 us and floats through the
+       decision like the tap. Tap error at the top level's timing 7.1 mV at typical, 9.7 at
+       slow, 4.6 at fast against 5 (open).
+     - sense (tap_err_mv, nominal sample); signoff/pending tap_hold.
+   * - T2
+     - FC = level + 4 with a split at level 40 leaves 40 uW no continuous level at fast; at
+       FC 63 window A is 22 % of T for every code and B never opens.
+     - High
+     - Open. The table is not yet rebuilt (see T12).
+     - ctrl_tb (40 uW misses listed); pce40; window.
+   * - T3
+     - Release and attack at the top level cost 48 to 90 clock periods a microsecond and more
+       control power than a 10 uW source gives.
+     - High
+     - The controller resets to level 22 (the 10 uW level at typical), waits on SCK, halves
+       both ways; an attack jumps to level 55, not the top.
+     - ctrl_tb (acquisition at 2, 3, 10 and 40 uW, every corner's law).
+   * - T4
+     - A top period costs 30 s, and the clock spends 10 periods settling after release.
+     - High
+     - Open. The power stage alone costs 3.65 s a period extracted at reltol 1e-4 and 1.7 s
+       at 1e-3; the whole top about 28 s (pce10 at typical). Runs do not yet start settled.
+     - cpu_s_per_period of pce10 and loop; CPU-minutes printed by .ci/run.
+   * - T5
+     - The window bench's .ic on every prescaler latch made three latches resolve together at
+       the start; the prescaler's state at release was undefined.
+     - High
+     - The prescaler's toggles reset from PD through a 40 ns RC that holds them while VCTL
+       rises; the decks lose their latch .ic. A 'timestep too small' stop at node pd remains
+       in the window bench's FC 32 run after its FC 63 run (open).
+     - phases (0 violations without the .ic); pce3 and pce2 oscillator block decks at slow and
+       fast; window (pending).
+   * - T6
+     - The cold-start precharges leaked through the stage's 48 um VIN header in power-down
+       (30.5 nA at fast).
+     - Medium
+     - The precharges take their drain from their own 2/0.25 um header; the aux pull-down
+       returns through the footer. 23.8 nA at fast, extracted.
+     - pwrleak (pwr_pd_input_current); overdrive from a cold start at slow.
+   * - T7
+     - The input-switch boost was launched by BB through the shifter's slow side and missed
+       T/8 at slow on the 40 uW level (-535 mV).
+     - High
+     - The boost starts from a NAND on VSTORE of its own plate's pull-down gate and the other
+       phase's buffered shifter output; the row reads from the other phase's pin. 523.5 mV on
+       the schematic, 112.6 mV extracted, where the drawn shifter is twice as slow (open).
+     - overdrive at slow (input_switch_overdrive, recharge_shortfall).
+   * - T8
+     - The wake figure took the bias as started at a replica of 90 % of 20 nA, which read
+       the start-up overshoot.
+     - Medium
+     - A reference copy of the bias on its own supplies gives the settled current; the bias
+       counts as started from the last time it was outside 10 % of it.
+     - wake (no figure yet: the run overruns); tests/test_wakefigure.py.
+   * - T9
+     - Halving decided on a stale VIN, 4 periods after each step.
+     - High
+     - Decisions SPACING SCKs apart (16 clock periods at CLK/4 with 1 nF; the loop deck's
+       470 pF controller uses 8); the sensor filter 0.44 us.
+     - ctrl_tb, whose plant holds Cin, VIN's time constant and the sensor's filter.
+   * - T10
+     - The loop record does not fit in 100 periods from Voc.
+     - High
+     - The loop deck starts with Cin (470 pF) at the pair; the wake from Voc with acquisition
+       is `make acquire`, outside CI. The sequence still needs about 120 periods (open).
+     - loop (record_periods; no figure yet); acquire (not yet run).
+   * - T11
+     - After a 2 to 40 uW step the attack fired seven times in 12 us.
+     - High
+     - After an attack the same wait, then halving that never rises above the attack level,
+       with the attack counter masked until it ends. Strictly downward halving looped 90
+       times at slow in the bench, because it can end 15 levels low.
+     - ctrl_tb (step case: one attack at every corner).
+   * - T12
+     - Overlapping bands are not monotonic in input current at a 3.8x slow-to-fast spread.
+     - High
+     - Chosen: separate monotonic bands per mode, with a mode change only when the level
+       saturates at a band end, because the oscillator's spread is 5.2 at FC 0 and 8.4 at
+       FC 63. Not yet built (open).
+     - ctrl_tb; pce10 and pce40 at every corner.
+   * - T13
+     - Every push at wake with the windows shut puts up to 2 Voc on lv devices, not only the
+       first.
+     - High
+     - Open: no clamp yet. The stress bench shows 2.25 V on the boost nodes at fast.
+     - stress (stress_vmax at fast).
+   * - T14
+     - The linear mantissa steps 33 % at a range's bottom code, and pce10's correction at slow
+       stepped the wrong way.
+     - High
+     - The PCE bench refuses a correction that moved VIN away from its pair. The law is not
+       yet mended: a geometric mantissa reached 12 % a code but failed osc_high at slow and
+       monotonicity at fast (open).
+     - tests/test_search.py; osc; signoff/pending osc_step.
+   * - F16
+     - The adc bridge's unknown band between 0.45 and 0.55 VSTORE passed each slow SCK rise
+       as 0, x, 1, and the controller counted two edges.
+     - High
+     - One threshold at half VSTORE.
+     - loop; wake.

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,15 @@ TOP_FC = 63
 PROBE = "xdut.xtop"
 
 
-def figures(data, vdd, vstore):
+def analysis_seconds(log):
+    """ngspice's total analysis time from a run log that ends with 'rusage all'."""
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", log, re.M)
+    if not found:
+        raise MeasureError("no analysis time in the run log")
+    return float(found[-1])
+
+
+def figures(data, vdd, vstore, cpu_s=None):
     time, vin = data["time"], data["v(vin)"]
     # the last fall of PD: the decks give the controller its reset edge with a dip just after
     # the operating point
@@ -49,14 +58,23 @@ def figures(data, vdd, vstore):
     first, last = edges[-LAST_PERIODS - 1], edges[-1]
     efficiency = pce(time, vin, data["i(vin_meter)"], data["v(vstore)"], data["i(vout_meter)"],
                      first, last)["pce"]
-    return {
+    # clock periods of the top from release to the end of the figure, and over the whole run
+    clock = rising_edges(time, data[f"v({PROBE}.xcore.clk)"], vdd / 2)
+    record = int(np.sum((clock > release[-1]) & (clock <= edges[-1])))
+    result = {
         "vin_dev_mv": float(np.max(worst[-LAST_PERIODS:]) * 1e3),
         "pce_pct": float(efficiency * 100),
         "settle_us": float((edges[entry] - release[-1]) * 1e6) if len(inside) else float("nan"),
         "attacks": int(np.sum((codes[entry + 1:] == TOP_FC) & (codes[entry:-1] != TOP_FC))),
         "fc_final": int(codes[-1]),
         "sense_periods": int(len(worst)),
+        "record_periods": record,
     }
+    if cpu_s is not None:
+        if len(clock) == 0:
+            raise MeasureError("no clock edge in the run")
+        result["cpu_s_per_period"] = float(cpu_s / len(clock))
+    return result
 
 
 def main():
@@ -64,11 +82,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vstore = float(os.environ["SIGNOFF_VSTORE"])
     names = (["v(vin)", "i(vin_meter)", "v(vstore)", "i(vout_meter)", "v(pd)", f"v({PROBE}.sck)",
-              f"v({PROBE}.acq)"]
+              f"v({PROBE}.acq)", f"v({PROBE}.xcore.clk)"]
              + [f"v({PROBE}.fc{bit})" for bit in range(6)])
     try:
-        result = figures(read_wrdata(folder / "loop.txt", names), vdd, vstore)
-    except MeasureError as error:
+        cpu_s = analysis_seconds((folder / "run.log").read_text())
+        result = figures(read_wrdata(folder / "loop.txt", names), vdd, vstore, cpu_s)
+    except (MeasureError, OSError) as error:
         print(f"refused: {error}", file=sys.stderr)
         return 1
     for key, value in result.items():

@@ -9,8 +9,8 @@ import numpy as np
 
 from hatch import levels
 from hatch.measure import MeasureError, held, mean, pce, read_wrdata, rising_edges, whole_periods
-from hatch.search import (fit_law, frequency_for_current, level_step, nearest_level, running_to,
-                          settled_after)
+from hatch.search import (fit_law, frequency_for_current, level_step, moved_toward, nearest_level,
+                          running_to, settled_after)
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTLE_PERIODS = 8                 # measured run, from the clock's settling
@@ -19,6 +19,7 @@ OSC_RELEASE = 0.105e-6             # power-down release in the oscillator deck
 TOP_RELEASE = 0.505e-6             # and in the run of the top
 VIN_TOLERANCE = 5e-3               # one level moves VIN by about 3 mV
 VSTORE_TOLERANCE = 3e-3
+VIN_NOISE = 0.5e-3                 # a smaller move of the mean is no move
 CIN = "w=816u l=816u"              # 1 nF
 BANK = "w=2580u l=2580u"           # 10 nF: drifts under 3 mV over the run with the load 20 % off
 GUARD = 0.04                       # bench phases: guard between BA and BB, share of T
@@ -318,8 +319,9 @@ class Bench:
 
     def run(self):
         level, frequency_of_level, windowed = self.predict()
-        # load for the output the first-order efficiency gives, VSTORE / (2 VIN) less 15 points
-        r_load = self.vstore ** 2 / ((self.vstore / (2 * self.vdd) - 0.15) * self.power)
+        # Load for VSTORE / (2 VIN) less 29 points, the loss the typical 10 uW run showed (62.5 %):
+        # a load sized 15 points high drained the bank 4 mV and cost a second top run.
+        r_load = self.vstore ** 2 / ((self.vstore / (2 * self.vdd) - 0.29) * self.power)
         result = self.measure(level, frequency_of_level(level), r_load)
         if abs(result["vin"] - self.vdd) > VIN_TOLERANCE:
             # one correction: the input moves by 7 % of the current over the stage's conductance
@@ -330,8 +332,16 @@ class Bench:
             r_load = self.vstore ** 2 / max(result["output"], 1e-9)
             if corrected != level:
                 second = self.measure(corrected, frequency_of_level(corrected), r_load)
-                if abs(second["vin"] - self.vdd) < abs(result["vin"] - self.vdd):
+                # a level that moved VIN away from its pair is not taken, however close it lands
+                if moved_toward(corrected - level, result["vin"], second["vin"], self.vdd, VIN_NOISE):
                     result = second
+                else:
+                    print(f"correction to level {corrected} refused: VIN went from "
+                          f"{result['vin'] * 1e3:.2f} to {second['vin'] * 1e3:.2f} mV", file=sys.stderr)
+        if abs(result["vstore"] - self.vstore) > VSTORE_TOLERANCE:
+            # storage drifted off its pair: once more at the same level, loaded for the measured output
+            r_load = self.vstore ** 2 / max(result["output"], 1e-9)
+            result = self.measure(result["level"], frequency_of_level(result["level"]), r_load)
         report = {"level": result["level"], "f_mhz": result["f"] / 1e6, "eta": result["eta"],
                   "vin_mv": result["vin"] * 1e3, "vstore_mv": result["vstore"] * 1e3,
                   "p_avail_uw": (2 * self.vdd) ** 2 / (4 * self.r_source) * 1e6,

@@ -80,3 +80,22 @@ def running_to(edges, end, periods=2):
         raise MeasureError(f"the clock stopped: no edge in the last {(end - edges[-1]) * 1e6:.3g} us, "
                            f"{final * 1e6:.3g} us a period before")
     return edges[-1]
+
+
+def moved_toward(step, vin_before, vin_after, target, tolerance):
+    """True when a level step moved the input toward its pair, as a step of the level must.
+
+    A higher level draws more input current and so lowers VIN: a step up must lower it and a
+    step down must raise it. A move within tolerance counts as no move either way.
+    """
+    values = (vin_before, vin_after, target, tolerance)
+    if not all(math.isfinite(value) for value in values) or tolerance < 0:
+        raise MeasureError(f"input voltages {values!r} are not all finite")
+    if step == 0:
+        raise MeasureError("a correction of zero levels moves nothing")
+    moved = vin_after - vin_before
+    if abs(moved) <= tolerance:
+        return False
+    if (moved < 0) != (step > 0):
+        return False
+    return abs(vin_after - target) < abs(vin_before - target)

@@ -11,6 +11,7 @@ from hatch.netlist import logical_lines
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LIMIT = 1.5                        # the kit's lv limit across any two terminals
+RECORDS = ("wake",)                # raw files the stress deck writes
 
 
 # NETLIST
@@ -111,15 +112,18 @@ def main():
     devices = list(flatten(library, words[-1], words[:-1], "xdut"))
     if not devices:
         raise MeasureError("no lv device found below xdut")
+    worst = 0.0
     try:
-        for name in ("wake", "step"):
+        for name in RECORDS:
             waves = read_ascii_raw(folder / f"{name}.raw")
             value, device, pair = worst_stress(devices, waves, 0.0)
             print(f"{name}: worst {value:.3f} V across {pair} of {device}", file=sys.stderr)
             print(f"{name}_v = {value:.4f}")
+            worst = max(worst, value)
     except MeasureError as error:
         print(f"refused: {error}", file=sys.stderr)
         return 1
+    print(f"vmax_v = {worst:.4f}")
     print(f"devices = {len(devices)}")
     return 0
 

@@ -7,6 +7,9 @@ import numpy as np
 from hatch.measure import MeasureError, read_wrdata, rising_edges
 
 PACKET = 1e-12                     # charge that counts as the first packet, a fifth of a full one
+BAND = 0.1                         # a started bias is within 10 % of its settled current
+HELD = 2e-6                        # time inside the band before the record ends
+DRIFT = 0.02                       # the reference's largest change over its last HELD
 PROBE = "xdut.xtop.xcore"
 
 
@@ -14,6 +17,22 @@ def first_crossing(time, signal, level, after):
     edges = rising_edges(time, signal, level)
     edges = edges[edges > after]
     return float(edges[0]) if len(edges) else None
+
+
+def bias_started(time, current, reference, release):
+    """Time from which the bias current stays within BAND of the reference's settled current, or
+    None when it is outside the band at the end or has not stayed inside for HELD."""
+    settled = reference[-1]
+    late = time >= time[-1] - HELD
+    if settled <= 0 or np.max(np.abs(reference[late] - settled)) > DRIFT * settled:
+        raise MeasureError("the reference bias has not settled")
+    after = time > release
+    outside = after & (np.abs(current - settled) > BAND * settled)
+    last_out = time[outside][-1] if np.any(outside) else release
+    if last_out > time[-1] - HELD:
+        return None
+    later = time[time > last_out]
+    return float(later[0])
 
 
 def figures(data, vdd, vstore):
@@ -25,8 +44,7 @@ def figures(data, vdd, vstore):
         raise MeasureError("power-down is never released")
     release = float(release[-1])
 
-    # bias: its mirror gate passes the replica's gate at 90 % of the designed current
-    bias = first_crossing(time, data[f"v({PROBE}.xbias.n1)"] - data["v(replica)"], 0.0, release)
+    bias = bias_started(time, np.abs(data["i(vdut_meter)"]), np.abs(data["i(vref_meter)"]), release)
 
     # packet: charge into storage while an output window is open (GA_N, GB_N at VCTL level)
     window = (data[f"v({PROBE}.ga_n)"] < vdd / 2) | (data[f"v({PROBE}.gb_n)"] < vdd / 2)
@@ -48,7 +66,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vstore = float(os.environ["SIGNOFF_VSTORE"])
-    names = ["v(pd)", f"v({PROBE}.xbias.n1)", "v(replica)", "i(vout_meter)",
+    names = ["v(pd)", "i(vref_meter)", "i(vdut_meter)", "i(vout_meter)",
              f"v({PROBE}.ga_n)", f"v({PROBE}.gb_n)"]
     try:
         result = figures(read_wrdata(folder / "wake.txt", names), vdd, vstore)

@@ -24,7 +24,7 @@ LAYERS = dict(
     topvia1=(125, 0), topmetal1=(126, 0), topvia2=(133, 0), topmetal2=(134, 0),
     metal5text=(67, 25), topmetal2text=(134, 25))
 POWER = {'VIN', 'VSS', 'VSTORE', 'foot', 'head', 'PA', 'PB', 'TA', 'TB'}
-QUIET = {'VIN', 'VSS', 'VSTORE', 'foot', 'head', 'PD', 'pd_n', 'pdv', 'SEG1', 'SEG0', 'seg1_n', 'well_a', 'well_b'}  # static each cycle
+QUIET = {'VIN', 'VSS', 'VSTORE', 'foot', 'head', 'headp', 'PD', 'pd_n', 'pdv', 'SEG1', 'SEG0', 'seg1_n', 'well_a', 'well_b'}  # static each cycle
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -48,12 +48,12 @@ def square(layer, x, y, size):
 
 
 TWINS = {'TA': 'TB', 'PA': 'PB', 'BA': 'BB', 'GA_N': 'GB_N', 'boost_a': 'boost_b', 'ba_n': 'bb_n',
-         'gate_a0': 'gate_b0', 'gate_a1': 'gate_b1', 'lsa_m': 'lsb_m', 'gsa_mid': 'gsb_mid', 'gla_mid': 'glb_mid',
+         'gate_a0': 'gate_b0', 'gate_a1': 'gate_b1', 'lsa_m': 'lsb_m', 'gsa_mid': 'gsb_mid',
          'xpda': 'xpdb', 'xkpa': 'xkpb', 'xina': 'xinb', 'xrsa': 'xrsb', 'xcla': 'xclb', 'xkwa': 'xkwb',
          'xoa0': 'xob0', 'xoa1': 'xob1', 'xcba': 'xcbb', 'xcwa': 'xcwb', 'xcfa': 'xcfb'}
 TWINS.update({b: a for a, b in list(TWINS.items())})
 PREFIXES = ['ia', 'sa', 'xa', 'da', 'ua', 'psa', 'woa', 'pla', 'pua', 'axa', 'gia', 'lsa', 'lca', 'lba',
-            'gsa', 'gla', 'bsa', 'pca']
+            'gsa', 'gla', 'bsa', 'pca', 'lna', 'lla']
 
 
 def mirror(name):
@@ -167,19 +167,22 @@ def phase_shifters():
 def power_devices():
     # the cross-coupled input switches and boost refresh by the axis, for short crossings
     return [('nmos', ['xpda'], ['xina', 'xrsa', 'xpca', 'xcla', 'xfoot'], []),
-            ('pmos', ['xpua_l', 'xpua_s', 'xkpa', 'xaxa_p'], ['xhead'], [])]
+            ('pmos', ['xpua_l', 'xpua_s', 'xkpa', 'xaxa_p'], ['xhead', 'xhpc'], [])]
 
 
 def drivers():
-    return [('pmos', ['xua_p1', 'xua_p2', 'xpsa_p', 'xwoa_p2', 'xwoa_p1', 'xpla_p'], ['xpdv_p'], ['xs1n_p']),
-            ('nmos', ['xua_n1', 'xua_n2', 'xpsa_n', 'xwoa_n2', 'xwoa_n1', 'xpla_n', 'xaxa_n'], ['xs1n_n'], [])]
+    return [('pmos', ['xua_p1', 'xua_p2', 'xpsa_p', 'xwoa_p2', 'xwoa_p1', 'xpla_p', None, 'xlna_p1', 'xlna_p2'],
+             ['xpdv_p'], ['xs1n_p']),
+            ('nmos', ['xua_n1', 'xua_n2', 'xpsa_n', 'xwoa_n2', 'xwoa_n1', 'xpla_n', 'xaxa_n', 'xlna_n1', 'xlna_n2'],
+             ['xs1n_n'], [])]
 
 
 def window_shifters():
     return [('nmos', ['xgia_n', 'xlsa_s2', 'xlsa_s1', 'xlsa_r1', 'xlsa_r2', 'xlca_n', 'xlba_n',
-                      'xgsa_n1', 'xgsa_n2', None, 'xgla_n1', 'xgla_n2'], [], []),
+                      'xgsa_n1', 'xgsa_n2', None, 'xlla_n1', 'xlla_n2', 'xgla_n1'], [], []),
             ('pmos', ['xgia_p', None, 'xlsa_pc', 'xlsa_po', None, 'xlca_p', 'xlba_p',
-                      'xgsa_p1', 'xgsa_p2', 'xoa0', 'xgla_p1', 'xgla_p2', 'xoa1', 'xkwa', 'xbsa1', 'xbsa2'], [], [])]
+                      'xgsa_p1', 'xgsa_p2', 'xoa0', 'xlla_p1', 'xlla_p2', 'xgla_p1', 'xoa1', 'xkwa', 'xbsa1', 'xbsa2'],
+             [], [])]
 
 
 # bottom to top: the power devices, the phase shifter, the drivers it feeds, the window shifter
@@ -386,8 +389,9 @@ def draw_rows():
 
 
 def halves(pins, net, twin):
-    a = [p[1] for p in pins if p[0] == net]
-    b = [p[1] for p in pins if p[0] == twin]
+    # a spine counts as a pin: a net used in both halves has its spine on the axis
+    a = [p[1] for p in pins if p[0] == net] + [SPINE_X[n] for n in (net,) if n in SPINE_X]
+    b = [p[1] for p in pins if p[0] == twin] + [SPINE_X[n] for n in (twin,) if n in SPINE_X]
     return (max(a) < AXIS - 0.5 and min(b) > AXIS + 0.5) or (max(b) < AXIS - 0.5 and min(a) > AXIS + 0.5)
 
 
@@ -537,8 +541,8 @@ PHASE_A = ((0, 0), (1, 0), (1, 2), (2, 2))
 PHASE_B = ((2, 0), (2, 1), (0, 1), (0, 2))
 
 
-def unit(x, y, w):
-    cell = layout.create_cell('cmim', 'SG13_dev', {'w': '%gu' % w, 'l': '%gu' % w})
+def unit(x, y, w, l=None):
+    cell = layout.create_cell('cmim', 'SG13_dev', {'w': '%gu' % w, 'l': '%gu' % (l or w)})
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
@@ -614,21 +618,21 @@ def small_capacitors(bands, spines):
     y = 1.0
     for name in ('xcba', 'xcbb', 'xcwa', 'xcwb'):
         dev = DEVICES[name]
-        side = float(dev['w'].rstrip('u'))
+        side, height = float(dev['w'].rstrip('u')), float(dev['l'].rstrip('u'))
         top_net, bottom_net = dev['nets'][:2]
-        unit(1.6, y, side)
+        unit(1.6, y, side, height)
         # top plate out on TopMetal2 to the drop column
-        yl = bands.lane(y + 2.0, y + side - 2.0, GAP_X, spines[top_net].x)
+        yl = bands.lane(y + 2.0, y + height - 2.0, GAP_X, spines[top_net].x)
         square('topvia2', 1.6 + side - 4.0, yl, 0.9)
         box('topmetal2', 1.6 + side - 5.0, yl - 1.0, GAP_X + 1.0, yl + 1.0)
         stack(GAP_X, yl, 'topmetal2')
         wire(spines[top_net], GAP_X, yl)
         # bottom plate down under its own plate
         xb = 1.6 + side / 2
-        yl = bands.lane(y + 2.0, y + side - 2.0, xb, spines[bottom_net].x)
+        yl = bands.lane(y + 2.0, y + height - 2.0, xb, spines[bottom_net].x)
         stack(xb, yl, 'metal5')
         wire(spines[bottom_net], xb, yl)
-        y += side + 2.2
+        y += height + 2.2
 
 
 # PORTS ON THE TOP EDGE

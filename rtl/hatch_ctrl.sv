@@ -2,8 +2,12 @@
 `timescale 1ns / 1ps
 
 module hatch_ctrl #(
-    parameter int TOP = 59,          // highest level: continuous, full switch, FC 63
-    parameter int ATTACK = 12        // CMP = 1 decisions in a row, while tracking, that jump to TOP
+    parameter int TOP = 59,          // highest level: continuous, full switch
+    parameter int RELEASE = 22,      // level from power-down, near the 10 uW level at typical
+    parameter int ATTACK_LEVEL = 55, // at or above every corner's 40 uW level
+    parameter int ATTACK = 8,        // CMP = 1 decisions in a row, while tracking, that attack
+    parameter int SETTLE = 4,        // SCK periods of the wait after release or an attack
+    parameter int SPACING = 4        // SCK periods between decisions while acquiring
 ) (
     input  logic       sck,
     input  logic       pd,
@@ -16,18 +20,16 @@ module hatch_ctrl #(
     output logic       acq
 );
 
-    // After release and after an attack the level waits at TOP until VIN first falls below its
-    // pair (CMP = 0), at most WAIT_MAX decisions, because VIN starts at the open-circuit voltage and
-    // any halving step taken before it has come down ends near the top. Halving then ends within a
-    // few levels of the held one, and tracking climbs back with at most ACQUIRE_ERROR +
-    // LATENCY_MAX ones in a row. ATTACK must exceed that, or a settled loop jumps to TOP with a
-    // constant source.
-    localparam int WAIT_MAX = 8;
-    localparam int LATENCY_MAX = 2;
-    localparam int ACQUIRE_ERROR = 8;
-    localparam logic [5:0] FIRST_STEP = 6'd32;
-    initial assert (ATTACK > ACQUIRE_ERROR + LATENCY_MAX);
-    initial assert (ATTACK <= 16 && WAIT_MAX < 16 && TOP < 64);
+    // While acquiring the prescaler gives SCK every 4 clock periods, and once tracking every 16,
+    // where each SCK is a decision. SPACING = 4 keeps the halving decisions 16 clock periods apart,
+    // three of VIN's time constants at Cin = 1 nF; a smaller Cin allows a smaller SPACING.
+    // Halving ends once the step reaches 2, as a step of 1 is a tracking decision. A tracking run
+    // of ones longer than the last halving step's error (2 levels) plus the decision's latency
+    // is an attack. After an attack the halving never rises above the attack level, since a
+    // source strong enough to need more is met by tracking.
+    localparam logic [4:0] FIRST_STEP = 5'd16;
+    initial assert (RELEASE < TOP && ATTACK_LEVEL < TOP && ATTACK > 4 && ATTACK < 16);
+    initial assert (SETTLE > 0 && SETTLE < 16 && SPACING > 0 && SPACING < 16);
 
     // RESET RELEASE
     logic [1:0] release_sync;
@@ -37,55 +39,78 @@ module hatch_ctrl #(
 
     wire running = release_sync[1];
 
-    // LEVEL COUNTER
+    // SEQUENCE
+    typedef enum logic [1:0] {WAIT, HALVE, TRACK} phase_t;
+    phase_t     phase;
     logic [5:0] level;
-    logic [5:0] step;                // halving step; 0 once tracking
-    logic [3:0] ones;                // CMP = 1 run length: waiting at TOP, or tracking
+    logic [4:0] step;                // halving step
+    logic       downward;            // halving after an attack stays at or below the attack level
+    logic [3:0] count;               // SCK periods into the wait or the decision
+    logic [3:0] ones;                // CMP = 1 run while tracking
 
-    wire [6:0] raised  = {1'b0, level} + {1'b0, (step != 6'd0) ? step : 6'd1};
-    wire [6:0] lowered = {1'b0, level} - {1'b0, (step != 6'd0) ? step : 6'd1};
+    wire [6:0] raised  = {1'b0, level} + {2'b0, step};
+    wire [6:0] lowered = {1'b0, level} - {2'b0, step};
     wire [5:0] up      = (raised > 7'(TOP)) ? 6'(TOP) : raised[5:0];
     wire [5:0] down    = lowered[6] ? 6'd0 : lowered[5:0];
+    wire       decide  = (phase == TRACK) || (count == 4'(SPACING - 1));
 
     always_ff @(posedge sck or posedge pd) begin
         if (pd) begin
-            level <= 6'(TOP);
-            step  <= FIRST_STEP;
-            ones  <= '0;
+            phase    <= WAIT;
+            level    <= 6'(RELEASE);
+            step     <= FIRST_STEP;
+            downward <= 1'b0;
+            count    <= '0;
+            ones     <= '0;
         end else if (!running) begin
-            level <= 6'(TOP);
-            step  <= FIRST_STEP;
-            ones  <= '0;
-        end else if (step == FIRST_STEP && cmp && ones != 4'(WAIT_MAX - 1)) begin
-            // waiting for VIN to come down from the open-circuit voltage
-            ones <= ones + 4'd1;
-        end else if (step == FIRST_STEP && cmp) begin
-            // VIN stays above its pair at TOP: nothing to acquire
-            step <= 6'd0;
-            ones <= '0;
-        end else if (step != 6'd0) begin
-            // halving; the attack counter is masked
-            level <= cmp ? up : down;
-            step  <= step >> 1;
-            ones  <= '0;
-        end else if (cmp) begin
-            if (level == 6'(TOP)) begin
-                ones  <= '0;         // saturated: nothing to attack
-            end else if (ones == 4'(ATTACK - 1)) begin
-                level <= 6'(TOP);
-                step  <= FIRST_STEP;
-                ones  <= '0;
-            end else begin
-                level <= up;
-                ones  <= ones + 4'd1;
-            end
+            phase    <= WAIT;
+            level    <= 6'(RELEASE);
+            step     <= FIRST_STEP;
+            downward <= 1'b0;
+            count    <= '0;
+            ones     <= '0;
         end else begin
-            level <= down;
-            ones  <= '0;
+            case (phase)
+                WAIT: begin
+                    count <= (count == 4'(SETTLE - 1)) ? 4'd0 : count + 4'd1;
+                    if (count == 4'(SETTLE - 1)) phase <= HALVE;
+                end
+
+                HALVE: begin
+                    count <= decide ? 4'd0 : count + 4'd1;
+                    if (decide) begin
+                        if (cmp)   level <= (downward && up > 6'(ATTACK_LEVEL)) ? 6'(ATTACK_LEVEL) : up;
+                        else       level <= down;
+                        step <= step >> 1;
+                        if (step == 5'd2) begin
+                            phase    <= TRACK;
+                            downward <= 1'b0;
+                            ones     <= '0;
+                        end
+                    end
+                end
+
+                default: begin
+                    if (cmp && ones == 4'(ATTACK - 1) && level < 6'(ATTACK_LEVEL)) begin
+                        phase    <= WAIT;
+                        level    <= 6'(ATTACK_LEVEL);
+                        step     <= FIRST_STEP;
+                        downward <= 1'b1;
+                        count    <= '0;
+                        ones     <= '0;
+                    end else if (cmp) begin
+                        if (level != 6'(TOP)) level <= level + 6'd1;
+                        if (ones != 4'(ATTACK - 1)) ones <= ones + 4'd1;
+                    end else begin
+                        if (level != 6'd0) level <= level - 6'd1;
+                        ones <= '0;
+                    end
+                end
+            endcase
         end
     end
 
-    assign acq = (step != 6'd0) && !force_level;
+    assign acq = (phase != TRACK) && !force_level;
 
     // LEVEL TABLE
     // Levels 0 to 39 are windowed (20 % of T) on the small output segment, FC = level + 4;

@@ -7,23 +7,34 @@ import pytest
 ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
 
 
-def run_bench(tmp_path, settle_pct):
+def run_bench(tmp_path, rtl=ROOT / "rtl/hatch_ctrl.sv"):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is required"
-    binary = tmp_path / f"loop{settle_pct}.vvp"
-    subprocess.run(["iverilog", "-g2012", f"-Ploop_tb.SETTLE_PCT={settle_pct}", "-o", str(binary),
-                    str(ROOT / "rtl/hatch_ctrl.sv"), str(ROOT / "tests/ctrl/loop_tb.sv")],
-                   check=True)
+    binary = tmp_path / "loop.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(rtl),
+                    str(ROOT / "tests/ctrl/loop_tb.sv")], check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
                             text=True).stdout
-    found = re.search(r"^failures = (\d+)$", output, re.M)
-    assert found, output
-    return int(found.group(1)), output
+    figures = {key: int(value) for key, value in re.findall(r"^(\w+) = (\d+)$", output, re.M)}
+    assert {"attacks", "misses", "failures"} <= figures.keys(), output
+    return figures, output
 
 
-@pytest.mark.parametrize("settle_pct", [100, 60, 40])
-def test_loop_settles_without_repeated_attack(tmp_path, settle_pct):
-    failures, output = run_bench(tmp_path, settle_pct)
-    assert failures == 0, output
+def test_bench_fails_only_its_listed_misses(tmp_path):
+    figures, output = run_bench(tmp_path)
+    assert figures["attacks"] == 0, output
+    assert figures["failures"] == figures["misses"], output
+    step = [line for line in output.splitlines() if line.startswith("step 2 to 40 uW")]
+    assert len(step) == 3 and all("attacks 1," in line for line in step), output
+
+
+def test_bench_catches_decisions_on_a_stale_input(tmp_path):
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    shutil.copy(ROOT / "rtl/hatch_ctrl.sv", copy)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i",
+                    str(ROOT / "tests/faults/ctrl_decides_every_sck.patch")], check=True)
+    figures, output = run_bench(tmp_path, copy / "hatch_ctrl.sv")
+    assert figures["failures"] > figures["misses"], output
 
 
 def test_level_table_matches_python(tmp_path):

@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from hatch.loopfigure import PROBE, figures
+from hatch.loopfigure import PROBE, analysis_seconds, figures
 from hatch.measure import MeasureError
 
 VDD, VSTORE, SENSE = 0.6, 1.1, 8e-6
+CLOCK = SENSE / 16
 I_IN = 16.7e-6                      # 10 uW at the pair
 I_OUT = 0.7 * 16.7e-6 * 0.6 / 1.1    # 70 % at the pair
 
@@ -13,7 +14,7 @@ def record(codes, vin_of_period, release=10e-6, points=80, acquiring=3):
     """Square SCK after release, one code and one input level per sense period; the controller
     acquires over the first sense periods."""
     periods = len(codes)
-    time = np.linspace(0, release + (periods + 0.5) * SENSE, int((periods + 2) * points))
+    time = np.linspace(0, release + (periods + 0.5) * SENSE, int((periods + 2) * points * 8))
     after = time - release
     index = np.clip(np.floor(after / SENSE).astype(int), 0, periods - 1)
     sck = np.where((after > 0) & ((after / SENSE) % 1 < 0.5), VSTORE, 0.0)
@@ -22,6 +23,7 @@ def record(codes, vin_of_period, release=10e-6, points=80, acquiring=3):
             "i(vin_meter)": np.full_like(time, I_IN), "v(vstore)": np.full_like(time, VSTORE),
             "i(vout_meter)": np.full_like(time, I_OUT)}
     data[f"v({PROBE}.acq)"] = np.where(index < acquiring, VSTORE, 0.0)
+    data[f"v({PROBE}.xcore.clk)"] = np.where((time / CLOCK) % 1 < 0.5, VDD, 0.0)
     code = np.array(codes)[index]
     for bit in range(6):
         data[f"v({PROBE}.fc{bit})"] = np.where((code >> bit) & 1, VSTORE, 0.0)
@@ -90,3 +92,21 @@ def test_sense_periods_count_from_the_last_fall_of_power_down():
     dip = (data["time"] > 0.1e-6) & (data["time"] < 0.3e-6)
     data["v(pd)"] = np.where(dip, 0.0, data["v(pd)"])
     assert figures(data, VDD, VSTORE)["settle_us"] == pytest.approx(5 * SENSE * 1e6, abs=9)
+
+
+def test_record_length_in_clock_periods_and_cpu_per_period():
+    codes = [63] * 5 + [40] * 35
+    data = record(codes, lambda i: VDD)
+    result = figures(data, VDD, VSTORE, cpu_s=1000.0)
+    # release at 10 us, the figure ends at the last SCK rise, 40 sense periods later
+    assert result["record_periods"] == pytest.approx(40 * 16, abs=1)
+    clocks = (data["time"][-1]) / CLOCK
+    assert result["cpu_s_per_period"] == pytest.approx(1000.0 / clocks, rel=0.01)
+    assert "cpu_s_per_period" not in figures(data, VDD, VSTORE)
+
+
+def test_analysis_time_from_the_run_log():
+    log = "Total analysis time (seconds) = 12.5\nTransient analysis time = 12.4\n"
+    assert analysis_seconds(log) == pytest.approx(12.5)
+    with pytest.raises(MeasureError, match="analysis time"):
+        analysis_seconds("Note: Simulation executed from .control section\n")

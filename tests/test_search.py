@@ -3,8 +3,8 @@ import math
 import pytest
 
 from hatch.measure import MeasureError
-from hatch.search import (fit_law, frequency_for_current, level_step, nearest_level, running_to,
-                          settled_after)
+from hatch.search import (fit_law, frequency_for_current, level_step, moved_toward, nearest_level,
+                          running_to, settled_after)
 
 
 def test_law_from_three_codes():
@@ -87,3 +87,24 @@ def test_a_clock_running_to_the_end_and_one_that_stopped():
         running_to(edges[:2], 3e-6)
     with pytest.raises(MeasureError):
         running_to(edges, 9e-6)
+
+
+def test_a_step_up_must_lower_the_input_and_a_step_down_raise_it():
+    # VIN 10 mV above its pair: three levels up brought it to 2 mV above
+    assert moved_toward(3, 0.610, 0.602, 0.600, 1e-3)
+    # VIN 10 mV below: two levels down brought it to 3 mV below
+    assert moved_toward(-2, 0.540, 0.547, 0.550, 1e-3)
+    # the wrong way: a step up that raised VIN, a step down that lowered it
+    assert not moved_toward(3, 0.560, 0.576, 0.550, 1e-3)
+    assert not moved_toward(-2, 0.590, 0.585, 0.600, 1e-3)
+    # the right way but past the pair, further than it started
+    assert not moved_toward(3, 0.605, 0.590, 0.600, 1e-3)
+    # no move
+    assert not moved_toward(1, 0.610, 0.6105, 0.600, 1e-3)
+
+
+def test_moved_toward_refuses_a_zero_step_or_a_missing_voltage():
+    with pytest.raises(MeasureError, match="zero levels"):
+        moved_toward(0, 0.61, 0.60, 0.60, 1e-3)
+    with pytest.raises(MeasureError, match="finite"):
+        moved_toward(1, float("nan"), 0.60, 0.60, 1e-3)

@@ -76,3 +76,55 @@ def test_ascii_raw_truncated_refused(tmp_path):
         read_ascii_raw(path)
     with pytest.raises(MeasureError, match="missing"):
         read_ascii_raw(tmp_path / "none.raw")
+
+
+DECK = """stress test deck
+.include cells.spice
+Xdut in out supply 0 inner
+"""
+
+WAKE = """Title: t
+Date: now
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(in)\tvoltage
+\t2\tv(out)\tvoltage
+\t3\tv(supply)\tvoltage
+Values:
+ 0\t0.000e+00
+\t0.0
+\t1.2
+\t1.2
+ 1\t1.000e-09
+\t1.8
+\t0.0
+\t1.3
+"""
+
+
+def run_main(folder, monkeypatch, capsys):
+    from hatch import stress
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = stress.main()
+    return code, capsys.readouterr().out
+
+
+def test_main_prints_worst_of_the_wake(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "wake.raw").write_text(WAKE)
+    code, out = run_main(tmp_path, monkeypatch, capsys)
+    # the inverter's gate at 1.8 V against its grounded source is the worst pair
+    assert code == 0
+    assert "vmax_v = 1.8000" in out and "devices = 2" in out
+
+
+def test_main_refuses_a_missing_record(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    code, out = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 1 and "vmax_v" not in out

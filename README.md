@@ -45,7 +45,7 @@ Harvester Outputs" (Sections 3.3 and 4.2).
 | VIN | in/out | harvester, 0.55 to 0.65 V loaded, up to 1.3 V open | input node; bottom-plate drivers and, through the header, VCTL |
 | VSTORE | in/out | storage, 1.0 to 1.2 V | output node; supplies the bias, the divider, the level shifters, the gate drivers and the controller |
 | VSS | ground | | |
-| PD | in | VSTORE logic | power-down, high = off; the controller resets to the top level |
+| PD | in | VSTORE logic | power-down, high = off; the controller resets to its release level (22) |
 | FORCE | in | VSTORE logic | 1 holds level LVL (characterisation, fixed modes) |
 | LVL[5:0] | in | VSTORE logic | level held when FORCE = 1 (0 to 59) |
 
@@ -54,19 +54,28 @@ continuous on the whole switch; FC = level + 4. The level table is in rtl/hatch_
 its Python copy in hatch/levels.py. hatch_pwr takes the segment code as two pins (SEG1 SEG0)
 instead of the one SEG port of the block table, one for each segment enable.
 
-After release, and after a fast attack (12 decisions of CMP = 1 in a row while tracking), the
-controller waits at the top level until VIN first falls below its pair (at most 8 decisions),
-then halves its step from 32 levels down to 1 with ACQ = 1, so the prescaler divides by 4;
-it then tracks one level a decision at CLK/16. Waiting matters: VIN starts at the
-open-circuit voltage, and a halving step taken before it has come down ends near the top.
+PD resets the controller to level 22, the 10 uW level at typical, and its release is
+synchronised on SCK. It then waits 4 SCK periods for VIN and the sensor's inputs to settle,
+and acquires by halving (16, 8, 4, 2 levels in either direction) with ACQ = 1, so the
+prescaler divides by 4 and a decision is taken every 4 SCK periods (16 clock periods, three
+of VIN's time constants at Cin = 1 nF). It then tracks one level a decision at CLK/16. Eight
+decisions of CMP = 1 in a row while tracking jump to the attack level 55, then the same wait
+and halving that never rises above it, with the attack counter masked until halving ends.
+The loop bench uses Cin = 470 pF and a controller built for it (SPACING = 2, SETTLE = 2,
+build/hatch_ctrl_cin470.vvp).
+
+The sensor's hold capacitor is split between VSTORE and VSS in the divider's ratio, so the
+tap is at its value from power-up. SEN opens the divider up to 10 clock periods before SCLK
+and a 0.6 us RC timer closes it again, and the VIN input's 0.44 us filter floats through the
+decision like the tap, so the kickback stays common mode.
 
 | Block | File | Job | Devices |
 |---|---|---|---|
 | hatch_bias | cells/hatch_bias.sp | self-biased beta multiplier, own start-up branch, 10 to 50 nA; VCTL header from VIN with its gate at VIN in power-down, VCTL clamp | 17 MOS |
 | hatch_osc | cells/hatch_osc.sp | three-stage ring on VCTL starved on both edges (CLK near 50 % duty), exponential code law on the starving current (four ranges by the input diode, a 3 + FC[3:0] mantissa) | 42 MOS |
-| hatch_clkgen | cells/hatch_clkgen.sp | guard line of three ring-copy stages (g = T/20), BA and BB, a window stage with code-selected legs, GA_N and GB_N, prescaler of four ripple toggles, SEN/SCLK, SCK shifter | 187 MOS |
-| hatch_pwr | cells/hatch_pwr.sp, layout/hatch_pwr.py | the two cross-coupled doublers, their drivers, boost precharges and window shifters; drawn | 126 MOS |
-| hatch_sense | cells/hatch_sense.sp | StrongARM comparator on VCTL, switched divider of VSTORE, SEN and CMP shifters | 35 MOS |
+| hatch_clkgen | cells/hatch_clkgen.sp | guard line of three ring-copy stages (g = T/20), BA and BB, a window stage with code-selected legs, GA_N and GB_N, prescaler of four ripple toggles reset from PD, SEN/SCLK, SCK shifter | 195 MOS |
+| hatch_pwr | cells/hatch_pwr.sp, layout/hatch_pwr.py | the two cross-coupled doublers, their drivers, boost launch from the plate pull-downs, boost precharges on their own header, window shifters; drawn | 139 MOS |
+| hatch_sense | cells/hatch_sense.sp | StrongARM comparator on VCTL, switched divider of VSTORE with a timed window and a ratioed hold capacitor, SEN and CMP shifters | 37 MOS |
 | hatch_core | cells/hatch_core.sp | the leaves wired, with estimated wire loads between them | |
 | hatch | cells/hatch.sp | core and controller (d_cosim, kit inverters on VSTORE) | 22 MOS in inverters |
 
@@ -86,8 +95,8 @@ Dummy units, guard rings, fill and a LEF are not drawn yet.
 `make extracted` runs `signoff extract` and hatch/annotate.py, which merges Magic's parallel
 fingers under the schematic's device names and keeps all of its capacitance (1.90 pF of
 wiring). signoff/hatch.toml simulates that netlist wherever hatch_pwr appears, so the
-whole top carries 124 power-stage devices, not 278, and the benches' device probes still
-work.
+whole top carries 139 power-stage devices, one for each schematic device, and the benches'
+device probes still work.
 
 ![hatch_pwr layout](doc/hatch_pwr.png)
 
@@ -209,10 +218,20 @@ is listed in signoff/pending.
 
 ## Commands
 
-Closed loop at 10 uW, typical corner, from power-down release (prints the held input
-deviation and the settled code; it overruns its minutes today, see Simulation cost):
+Closed loop at 10 uW, typical corner, from power-down release with Cin = 470 pF at the pair
+(prints the held input deviation, the record length in clock periods and the CPU a period;
+it overruns its minutes today, see Simulation cost):
 
     make loop
+
+Wake from the open-circuit voltage with acquisition at 10 uW, typical corner, Cin = 1 nF,
+about 180 clock periods, outside CI (not yet run):
+
+    make acquire
+
+Controller bench around the averaged converter and reset test in Icarus (under a second):
+
+    make ctrl_tb
 
 Tests of the measurements, the level prediction, the netlist annotation and the controller:
 

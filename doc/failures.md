@@ -376,3 +376,73 @@ readers, one window stage with code-selected legs and a four-toggle prescaler (1
 - **The oscillator block deck stops at low codes** with 'timestep too small' at node pd (FC 10
   to 15, slow and fast, 0.4 to 2.3 us into the run), with trapezoidal integration or gear;
   with a kit buffer driving PD the stop moved to the buffer's inner node. Open.
+
+## Power stage, fourth layout cut
+
+- **Power-down leak through the precharges.** The cold-start precharges took their drain from
+  the stage's 48/0.25 um VIN header and leaked at full Vds in power-down (30.5 nA at fast). They
+  now have their own 2/0.25 um header (22.97 nA on the schematic).
+- **Header leak through the aux pull-up.** With the boost launch NAND on VSTORE, the aux
+  pull-up sat at Vsg near 0 behind the header in power-down (27.6 nA). The aux pull-down now
+  returns through the footer (22.57 nA; 23.83 nA extracted).
+- **Boost ended early.** The first launch NAND took BB and VIN-level gates, and its 2 um aux
+  pull-down at Vgs = VIN ended the boost 6.5 ns after the plate's pull-up (drive ratio 1.477 at
+  slow). The NAND now runs on VSTORE from storage-level nodes.
+- **NAND on the latch node.** A NAND gate on the shifter's latch node slowed its weak rise and
+  the other phase's pull-up (drive ratio 1.49). It now takes the buffered latch outputs.
+- **Crowbar in the boost driver.** The aux pull-down was gated from the shifter while the NAND
+  output rose, which cost 0.14 pJ a cycle (0.878 against 0.734 pJ, schematic, typical). A plain
+  inverter on the NAND now drives the aux plate.
+- **Boost ended too slowly at 10 MHz.** A VIN-supplied NAND gave a shortfall of 10.2 mV at slow.
+  Moved to VSTORE.
+- **Router short.** Two nets used in both halves could share a Metal3 level with their twins,
+  which shorted pdg_a to pdg_b (LVS). The lane plan now counts spines per half.
+- **Drawn shifter twice as slow.** On the extracted view the phase shifter's weak side takes
+  11.7 ns at slow against 5.7 ns on the schematic, so the boost rises 3.3 ns after the read
+  point: input_switch_overdrive 112.6 mV and recharge_shortfall 23.1 mV at slow (523.5 mV and
+  9.2 mV on the schematic). Wider input inverters and latch devices took it from -549 mV to
+  +113 mV; the VIN-level path from BA to the latch NMOS at Vgs 0.55 V is still slow. Open.
+- **Drawn cycle energy rose** to 1.52, 1.62 and 2.02 pJ (from 1.28, 1.31 and 1.78) while the
+  schematic rose only from 0.734 to 0.765 pJ at typical: the wiring of the launch path and the
+  wider shifters. Open.
+- **Extracted reverse run stopped** at the kit buffer's inner node. The step is capped at
+  0.5 ns, as in overdrive.
+- **No clamp.** At wake from Voc the boost nodes reach 2.25 V to VSS at fast and 28 devices see
+  more than 1.5 V (stress bench). Open.
+
+## Sensor and controller timing
+
+- **Tap 73 mV high at 48 MHz /16.** A one-period divider window moves the tap upward even when
+  it is already high, because the chain's capacitance charges faster from its hard top end
+  than it discharges through the soft bottom segment, and the floating chain then shares that
+  charge onto the tap. The hold capacitor is now split in the divider's ratio, and the divider
+  window lasts up to 0.6 us, opened up to 10 periods before SCLK: 7.1 mV at typical. Open
+  against 5 mV.
+- **Kickback 8.0 mV with the shorter input filter** (1.3 Mohm): the input recovered through its
+  resistor while the tap floated. The input now floats through the decision too: 1.48 mV.
+- **Timer crowbar.** The first divider timer (14 segments) held the window 1.3 us and left its
+  output at mid-rail for about 0.5 us: sensor power 56 nW. Seven segments give 26.5 nW.
+- **Downward-only halving after an attack looped** 90 times at slow, 40 uW, in the controller
+  bench: it can end 15 levels low, and climbing back gives more than 8 ones in a row. Halving
+  after an attack now goes both ways but never above the attack level.
+- **SCK counted twice.** In the loop deck the controller took its first halving step at the
+  third SCK, against the sixth in Icarus: the adc bridge's unknown band between 0.45 and 0.55
+  VSTORE passed each slow rise as 0, x, 1. The bridge now has one threshold at half VSTORE.
+- **Prescaler state at release undefined.** Nothing set the latches at release and the decks
+  needed a latch .ic, which caused the window bench's stop at its start. The toggles now reset
+  from PD through a 40 ns RC; phases shows no violation without the .ic.
+
+## Oscillator law and window stage
+
+- **Geometric law not monotonic at fast.** Range division by powers of 6 in the input diode and
+  a mantissa of switched copy groups gave about 12 % a code, but the input diode runs at Vsg
+  near 25 mV at ff, 70 C on range 0, in its linear region while its copies are saturated, so
+  FC 15 to 16 fell 12 %. Not kept; the range must leave the input diode.
+- **Same law, FC 63 at slow only 6.2 to 8.6 MHz.** VSN at 0.455 V leaves body-affected NMOS
+  drain switches dropping 86 mV, so the copies go into triode. Open.
+- **Window codes short at FC 32, typical.** The codes give 8, 4.6 and 0 % of T against 20, 10
+  and 5 %: a fixed stage delay of about 6 % of T and leg currents about twice too large. Legs
+  of 1 : 2 : 5 fingers left window B shut at the 20 % code. Open.
+- **pce10 refused for storage 4 mV low.** The first load assumed 76 % against 62.5 % measured,
+  and the drift rerun overran the bench's time. The bench now reruns once with the load from
+  the measured output and starts from a load for 29 points of loss.
