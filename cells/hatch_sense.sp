@@ -64,7 +64,9 @@ XCTAP11 TAP VSS cap_cmim w=7.8u l=7.8u
 * precharge, so the gate-charge kick is common mode and both get it back. The filter can
 * then be short against the decision spacing without letting the input recover alone.
 XRIN VIN INR VSS rhigh w=0.5u l=136u                                 ; 0.44 Mohm, 0.44 us: a fifth of 8 periods at 10 uW
-XINSW INP SCLK INR VDD sg13_lv_pmos w=0.15u l=0.13u ng=1             ; Vsg = VCTL while SCLK is low; 0.1 fC of channel charge
+* The switch's well sits on VIN, not VCTL: in power-down VCTL is clamped to VSS while the input
+* rests at Voc, and a well on VCTL forward-biases the drain (1.6 uA at fast).
+XINSW INP SCLK INR VIN sg13_lv_pmos w=0.15u l=0.13u ng=1             ; Vsg = VIN while SCLK is low; 0.1 fC of channel charge
 XCINP INP VSS cap_cmim w=26u l=26u
 
 * STRONGARM
