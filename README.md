@@ -103,108 +103,86 @@ device probes still work.
 ## Results
 
 Unless a row says otherwise, figures come from the `signoff run signoff/hatch.toml` of .ci/run
-on a clean clone of commit ff77604 on 2026-12-23 (SIGNOFF OPEN, 1633 s wall on 8 cores). The
-power stage is the extracted view of its second layout cut (Magic capacitance, fingers merged)
-wherever a bench holds it; every other block is schematic with estimated wire loads.
-signoff/pending lists every row that is not met, with its reason.
+on a clean clone of commit 03c33fa on 2026-12-23 (SIGNOFF FAIL on pd_input_current alone, 2000 s
+wall and 206 CPU-minutes on 8 cores). The power stage is the extracted view of its fourth
+layout cut (Magic capacitance, fingers merged) wherever a bench holds it; every other block is
+schematic with estimated wire loads. The power-down failure came from the sensor's input
+switch, whose well sat on VCTL. With the well on VIN, the clean-clone run of 4cbd5f9 gave
+pd_input_current 34.0 nA at fast (met) and the same figures for every other finished bench,
+1942 s wall and 199 CPU-minutes, but cut pce10 at typical at its 20 minutes, so pce_10u and
+control_power have a typical figure in one of the two runs only. signoff/pending lists every
+row that is not met, with its reason.
 
 | Row (limit) | Typical | Slow | Fast | Status |
 |---|---|---|---|---|
-| pce_10u, PCE at 10 uW (at least 50 %) | 68.5 % by hand (below) | no figure | no figure | pending: no figure in CI |
-| pce_3u (at least 35 %), pce_40u (at least 60 %), pce_2u (stretch) | no figure | no figure | no figure | pending |
-| control_power (at most 400 nW) | no figure | | | pending |
-| wake (at most 50 us) | no figure | no figure | no figure | pending |
-| loop_typical, loop (at most 30 mV) | no figure | no figure | no figure | pending |
-| pd_input_current (at most 50 nA) | | | 29.7 nA | met |
+| pce_10u, PCE at 10 uW (at least 50 %), extracted | 61.6 % (level 22, 1.616 MHz, VIN 596.1 mV) | no figure | no figure | pending: typical met in one run of two; slow and fast overrun 20 minutes |
+| control_power (at most 400 nW), pce10's own run | 274.8 nW | | | pending: met in one run of two |
+| pce_3u (at least 35 %), pce_40u (at least 60 %) | no figure | no figure | no figure | pending: runs overrun |
+| pce_2u (stretch, at least 45 %) | no figure | | | oscillator block deck stops at node pd |
+| wake (at most 50 us) | 1.17 us | 2.14 us | no figure | met at typical and slow; fast overruns |
+| loop_typical, loop (at most 30 mV) | no figure | no figure | no figure | pending: runs overrun |
+| pd_input_current (at most 50 nA) | | | 34.0 nA (run of 4cbd5f9) | met |
 | bias_start (at most 50 us) | 5.21 us | 10.06 us | 4.00 us | met |
-| sense_trip (within 25 mV, 16 samples) | -4.3 to 13.7 mV | -6.0 to 13.7 mV | -3.1 to 15.4 mV | met |
-| ctrl_reset (no unknown output) | 0 | | | met |
-| model_agreement, ctrl_bench, ctrl_setup, ctrl_hold, ctrl_routed | | | | pending: parts not built |
+| sense_trip (within 25 mV, 16 samples each) | | | | met: -10.7 to 18.6 mV over 48 samples |
+| ctrl_reset (no unknown output) / ctrl_bench (no failed check) | 0 / 4 listed misses | | | met / pending |
+| model_agreement, ctrl_setup, ctrl_hold, ctrl_routed | | | | pending: parts not built |
 | bias_band (10 to 50 nA, own) | 20.3 nA | 11.2 nA | 42.4 nA | met |
 | header_pd_current (at most 3 nA, own) / header_drop (at most 5 mV, own) | - / 1.48 mV | - / 2.67 mV | 1.26 nA / 1.08 mV | met |
-| drive_margin (at least 1.5, own), extracted | 2.05 | 1.56 | 2.29 | met |
-| input_switch_overdrive (at least 450 mV, own), extracted | 538 mV | -522 mV | 574 mV | missed at slow |
-| recharge_shortfall (at most 10 mV, own), extracted | 0.30 mV | 16.6 mV | 0.08 mV | missed at slow |
-| top_plate_parasitic (at most 1 %, own), extracted | 0.69 % | 0.80 % | 0.78 % | met |
-| bottom_plate_parasitic (at most 1.5 %, own) | no figure | | | pending; Magic gives 1.05 % |
-| no-load plate and gate energy a cycle, 2 MHz, extracted (noload, no row) | 1.29 pJ | 1.36 pJ | 1.81 pJ | |
-| pwr_pd_input_current (at most 25 nA, own), extracted | | | 22.3 nA | met |
-| pwr_release_current (at most 150 uA, own), extracted | 43.6 uA | 29.4 uA | 58.2 uA | met |
-| reverse_charge (at most 1 %, own), extracted | 0.023 % | 0.0001 % | 0.47 % | met |
-| sense_kickback (at most 5 mV, own) | 1.26 mV | 1.03 mV | 2.28 mV | met |
-| sense_power (at most 30 nW, own) | 23.6 nW | | | met |
-| sense_decision (at most 140 ns, own) | 8 ns | 41 ns | 2.3 ns | met |
+| drive_margin (at least 1.5, own), extracted | 2.23 | 1.62 | 2.50 | met |
+| input_switch_overdrive (at least 450 mV, own), extracted | 547 mV | 113 mV | 589 mV | missed at slow (524 mV on the schematic) |
+| recharge_shortfall (at most 10 mV, own), extracted | 0.26 mV | 23.1 mV | 0.07 mV | missed at slow (9.2 mV on the schematic) |
+| top_plate_parasitic (at most 1 %, own), extracted | 0.76 % | 0.89 % | 0.87 % | met |
+| bottom_plate_parasitic (at most 1.5 %, own) | no figure | | | pending |
+| no-load plate and gate energy a cycle, 2 MHz, extracted (noload, no row) | 1.63 pJ | 1.77 pJ | 2.17 pJ | |
+| pwr_pd_input_current (at most 25 nA, own), extracted | | | 23.8 nA | met |
+| pwr_release_current (at most 150 uA, own), extracted | 46.4 uA | 28.7 uA | 58.1 uA | met |
+| reverse_charge (at most 1 %, own), extracted | 0.010 % | 0.0001 % | 0.45 % | met |
+| stress_vmax (at most 1.5 V, own), extracted | | | 2.25 V | missed: no clamp |
+| sense_kickback (at most 5 mV, own) | 1.48 mV | 0.83 mV | 2.46 mV | met |
+| sense_power (at most 30 nW, own) | 26.5 nW | | | met |
+| sense_decision (at most 140 ns, own) | 6.1 ns | 29.4 ns | 2.3 ns | met |
+| held tap error at the top level's timing (sense, no row) | 7.1 mV | 9.9 mV | 4.6 mV | above the 5 mV aim |
 | loop_attacks (none after settling, own, Icarus) | 0 | | | met |
-| osc_low (at most 0.3 MHz at FC 0, own) | 0.113 MHz | 0.076 MHz | 0.235 MHz | met |
-| osc_high (at least 10 MHz at FC 63, own) | 21.4 MHz | 6.50 MHz | 38.0 MHz | missed at slow |
-| osc_first_edge (at most 5 us, own) | 0.012 us | 0.044 us | 0.009 us | met |
-| window_fraction (within 30 %, own) | no figure | no figure | no figure | pending |
+| osc_low (at most 0.3 MHz at FC 0, own) | 0.067 MHz | 0.053 MHz | 0.276 MHz | met |
+| osc_high (at least 10 MHz at FC 63, own) | 48.4 MHz | 10.71 MHz | 89.6 MHz | met |
+| osc_first_edge (at most 5 us, own) | 0.011 us | 0.023 us | 0.008 us | met |
+| window_fraction (within 30 %, own) | no figure | no figure | no figure | pending: stops at node pd |
 | phase_violations (none, own) / phase_pd_state (own) | 0 / 1 | 0 / 1 | 0 / 1 | met |
-| control_path_power (at most 90 nW per MHz, own) | 162 | 120 | 289 | missed at typical |
+| control_path_power (at most 90 nW per MHz, own) | 150 | 112 | 266 | missed |
 
 signoff/hatch_pwr.toml, the same run: DRC 0 in the kit's KLayout deck, LVS match, and the
 planted layout fault caught by LVS. Its row drawn_cycle_energy (pwr_drawn, at most 1.25 pJ a
-cycle at the 10 uW level, 2 MHz) read 1.20, 1.24 and 1.67 pJ at typical, slow and fast in the
-layout's own runs (missed at fast). The planted circuit fault (header gate inverter on VSTORE)
-is caught by header_pd_current.
+cycle at the 10 uW level, 2 MHz) read 1.52, 1.62 and 2.02 pJ at typical, slow and fast
+(missed; the schematic takes 0.765 pJ at typical, so the rise is in the drawn wiring of the
+boost launch path and the wider phase shifters). The planted circuit fault (header gate
+inverter on VSTORE) is caught by header_pd_current. Crossing corners are in doc/crossings.md
+and were run on the previous cut.
 
-One run of the pce10 command was made by hand outside CI at typical, on the same netlists as
-the CI run (extracted power stage): it predicted level 23 from its block runs and held VIN at
-599.5 mV and storage at 1098.7 mV at 1.67 MHz, with PCE 68.5 %, in 13.8 minutes of CPU. The
-row has no CI figure because under CI's load the bench did not finish in its 30 minutes. The
-per-corner sensor, bias and header figures are those of the CI run on commit 40dffd5; this
-run gave the same worst values for these unchanged blocks (15.4 mV, 10.06 us, 1.26 nA, 2.67
-mV). Crossing corners are in doc/crossings.md.
-
-The oscillator, the clock generator and the power stage changed after that run, and the
-table's rows for them are those of the previous cut. Figures of the current cut from
-`signoff sim` (one bench at one corner, 2026-12-23; power stage extracted from its third layout
-cut):
-
-| Row | Typical | Slow | Fast | Status |
-|---|---|---|---|---|
-| osc_high (at least 10 MHz) | 48.4 MHz | 10.71 MHz | 89.6 MHz | met |
-| osc_low (at most 0.3 MHz) | 0.067 MHz | 0.053 MHz | 0.276 MHz | met |
-| osc_first_edge (at most 5 us) | 0.011 us | 0.023 us | 0.008 us | met |
-| phase_violations / phase_pd_state | 0 / 1 | 0 / 1 | 0 / 1 | met |
-| control_path_power (at most 90 nW per MHz) | 145 | 107 | 259 | missed |
-| wake (at most 50 us), clean-clone run of a37aebe | 0.082 us | 0.14 us | 0.047 us | met |
-| drive_margin, extracted, cold start | | 1.53 | | met |
-| input_switch_overdrive, extracted, cold start | | -535 mV | | missed |
-| recharge_shortfall, extracted, cold start | | 25.3 mV | | missed |
-| pwr_pd_input_current (at most 25 nA), extracted | | | 30.5 nA | missed |
-| drawn_cycle_energy (signoff run signoff/hatch_pwr.toml) | 1.28 pJ | 1.31 pJ | 1.78 pJ | missed; DRC 0, LVS match, layout fault caught |
-
-The gate boost now starts from a cold start at ss, 0 C (the PCE bench's power-stage block deck
-at slow draws 17.4 uA at 1.55 MHz, was 1.85), and the loaded oscillator's law is monotonic at
-fast and slow. The closed loop does not yet work: at the top level the clock runs faster than
-the sensor can decide within one SCLK period (doc/design_review.rst, F15). The faults and their
-runs are in doc/failures.md.
+The controller's bench around the averaged converter (`make ctrl_tb`, Icarus) acquires 2, 3
+and 10 uW at every corner's frequency law within 160 clock periods of release, and a 2 to
+40 uW step with one attack, with no attack after settling; 40 uW at typical and fast stays 46
+and 42 mV off its pair, because no level of the present table holds it there (listed misses).
 
 ## Simulation cost
 
-The whole top holds about 450 devices (clock generator 187, power stage 126, oscillator 42,
-sensor 41, bias 20, controller inverters 22). Its extracted power stage is simulated with its
-fingers merged (see Layout). Measured by hand on the deck that hatch.pcebench writes for pce10
-at typical (level 24, 8 us, 2026-12-23):
+The whole top holds about 450 devices (clock generator 195, power stage 139, oscillator 42,
+sensor 37, bias 16, controller inverters 22). pce10's top run at typical costs 25.3 s of CPU a
+clock period (trapezoidal, reltol 1e-4, chgtol 1e-16, trtol 1 as ngspice sets it for XSPICE
+devices), against the 10 s target. The power stage alone takes 3.65 s and 1,376 accepted
+points a period extracted at reltol 1e-4 and 1.7 s at 1e-3, which runs through at all three
+corners; the whole top at 1e-3 is not yet tried. Whole-circuit runs do not yet start settled.
 
-| Options (all with chgtol=1e-16) | CPU for 8 us | Clock periods | Note |
+| Bench | Clock periods of the top | CPU in the clean-clone run | Minutes allowed |
 |---|---|---|---|
-| gear, reltol 1e-4 | 378 s | 11 | previous control-path cut, about 34 s a period |
-| trapezoidal, reltol 1e-4, xtrtol=7 | 140 s | 8 | about 17 s a period once the clock has settled |
-| gear or trapezoidal, reltol 1e-3, xtrtol=7 | stopped at 0.55 to 1.29 us | | |
+| pce10 (also control_power) | block runs, then about 34 periods | 19.5 min at typical in one run, cut in the other; slow and fast cut | 20 |
+| pce3, pce40, pce2 | as pce10 | cut | 2, 2, 4 |
+| wake | 10 us from Voc after release | finished at typical and slow, cut at fast | 8 |
+| loop (`make loop`) | about 120 at Cin = 470 pF | cut (over 70 CPU-minutes by hand) | 2 |
+| stress | 6.5 us from Voc, fast | finished | 10 |
 
-The CPU table allows 8 s a period, so the target is not met. Trapezoidal integration is also
-the more accurate one here: on the power stage alone gear at reltol 1e-4 delivered 3.6 % less
-charge to storage than a trapezoidal run at 1e-5 (doc/failures.md). The PCE benches use it.
-The loop and wake benches use it too, from the capacitors' initial conditions; the PCE benches' top run leaves trtol at 1 (xtrtol=7 stopped the top at fast). Each
-whole-circuit bench, counted in clock periods of the top:
-
-| Bench | Clock periods of the top | CPU | Minutes allowed |
-|---|---|---|---|
-| pce10, pce3, pce40, pce2, ctlpower | block runs (oscillator with the clock generator at two codes, power stage at two frequencies for 11 periods), then about 22 periods of the top, 44 with the correction run | 4 min of blocks, 7 to 14 min of top | 10 |
-| wake | about 30 at the top level in the 0.45 us after release, trapezoidal | about 4 min at typical, over 8 at fast | 8 |
-| loop (`make loop`) | about 150 in 100 us (acquisition at CLK/4, then 16 periods a decision), trapezoidal | a 12 us run took 55 min at typical | 8 |
+The minutes share CI's 200 CPU-minutes: the clean-clone runs took 206 and 199, and the
+minutes of the runs that are always cut have been reduced since. .ci/run prints its wall time
+and CPU-minutes.
 
 ## Tools
 
