@@ -110,13 +110,14 @@ schematic with estimated wire loads. The power-down failure came from the sensor
 switch, whose well sat on VCTL. With the well on VIN, the clean-clone run of 4cbd5f9 gave
 pd_input_current 34.0 nA at fast (met) and the same figures for every other finished bench,
 1942 s wall and 199 CPU-minutes, but cut pce10 at typical at its 20 minutes, so pce_10u and
-control_power have a typical figure in one of the two runs only. signoff/pending lists every
-row that is not met, with its reason.
+control_power have a typical figure in two of the three runs. The run of 2652dc4 ended SIGNOFF
+OPEN (exit 0, 1871 s wall, 185 CPU-minutes). signoff/pending lists every row that is not met,
+with its reason.
 
 | Row (limit) | Typical | Slow | Fast | Status |
 |---|---|---|---|---|
-| pce_10u, PCE at 10 uW (at least 50 %), extracted | 61.6 % (level 22, 1.616 MHz, VIN 596.1 mV) | no figure | no figure | pending: typical met in one run of two; slow and fast overrun 20 minutes |
-| control_power (at most 400 nW), pce10's own run | 274.8 nW | | | pending: met in one run of two |
+| pce_10u, PCE at 10 uW (at least 50 %), extracted | 61.6 % (level 22, 1.616 MHz, VIN 596.1 mV) | no figure | no figure | pending: typical met in the runs of 03c33fa and 2652dc4, cut in that of 4cbd5f9; slow and fast overrun 20 minutes |
+| control_power (at most 400 nW), pce10's own run | 274.8 nW | | | pending: met in the runs of 03c33fa and 2652dc4, cut in that of 4cbd5f9 |
 | pce_3u (at least 35 %), pce_40u (at least 60 %) | no figure | no figure | no figure | pending: runs overrun |
 | pce_2u (stretch, at least 45 %) | no figure | | | oscillator block deck stops at node pd |
 | wake (at most 50 us) | 1.17 us | 2.14 us | no figure | met at typical and slow; fast overruns |
