@@ -60,7 +60,7 @@ XBBn2 BB a2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1                     ; NOR p
 * a4 follows a2 by g + d: started one guard before the window opens at a3, so the
 * stage's own fixed delay (its leg drains charged by its own fingers, about g) drops out.
 * NMOS legs in ring starver fingers: 1 always, 2 for WC0, 9 for WC 01, 5 for WC 10, so
-* 12, 6 and 3 fingers give d of 5, 10 and 20 % of T; the PMOS legs carry a third more
+* 12, 6 and 3 fingers are sized for d of 5, 10 and 20 % of T; the PMOS legs carry a third more
 * (1, 3, 12, 7), as the VSP copy runs below VSN's current (its NMOS copy in hatch_osc
 * sits at a low Vds). The input devices sit next to x4 and the legs behind them at the
 * rails, each leg's code switch next to the common node. WC 00 leaves the stage out (CONTINUOUS).

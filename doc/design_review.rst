@@ -4,7 +4,7 @@ Design review
 This is the one review table of HATCH. It holds the findings of the plan's first review (R1 to
 R14), the cases of the second review of the plan (C1, C2), the findings on the plan as amended
 after the first transistor cut (S1 to S5), the third review of the landed circuit (T1 to
-T14), and the faults that our own runs showed (F1 to F16). Each row gives the failing case,
+T14), and the faults that our own runs showed (F1 to F17). Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it. Figures
 are in the README's results table, with the run that made them.
 
@@ -417,3 +417,9 @@ bench at one corner, or the controller bench in Icarus, unless they say otherwis
      - High
      - One threshold at half VSTORE.
      - loop; wake.
+   * - F17
+     - At slow the windows shrink and shut as the clock rises, so no windowed level holds
+       0.55 V at 10 uW and the loop climbs to the top, drawing from storage.
+     - High
+     - Open (window_fraction, level_bands).
+     - pce10 and loop at slow.

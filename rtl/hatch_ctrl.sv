@@ -113,8 +113,10 @@ module hatch_ctrl #(
     assign acq = (phase != TRACK) && !force_level;
 
     // LEVEL TABLE
-    // Levels 0 to 39 are windowed (20 % of T) on the small output segment, FC = level + 4;
-    // levels 40 to TOP run continuous on the full switch, FC = level + 4 up to 63.
+    // Levels 0 to 39 are windowed on the small output segment, FC = level + 4; levels 40 to
+    // TOP run continuous on the full switch, FC = level + 4 up to 63. WC 11 aims at 20 % of T,
+    // but the window stage gives about 8 % at FC 32 at typical, and at slow its windows shut
+    // as the clock rises.
     logic [5:0] active;
     always_comb begin
         if (force_level) active = (lvl > 6'(TOP)) ? 6'(TOP) : lvl;

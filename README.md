@@ -49,8 +49,11 @@ Harvester Outputs" (Sections 3.3 and 4.2).
 | FORCE | in | VSTORE logic | 1 holds level LVL (characterisation, fixed modes) |
 | LVL[5:0] | in | VSTORE logic | level held when FORCE = 1 (0 to 59) |
 
-Levels 0 to 39 are windowed (20 % of T) on the small output segment, levels 40 to 59 run
-continuous on the whole switch; FC = level + 4. The level table is in rtl/hatch_ctrl.sv and
+Levels 0 to 39 are windowed on the small output segment (WC 11), levels 40 to 59 run continuous
+on the whole switch; FC = level + 4. WC 11 aims at a window of 20 % of T. The window stage
+gives about 8 % at FC 32 at typical (the window bench's netlist run alone, schematic), and at
+slow its windows shrink and then shut as the clock rises (4.5 and 12.5 % at FC 32, both shut at
+FC 38; control core, schematic, run outside CI). The level table is in rtl/hatch_ctrl.sv and
 its Python copy in hatch/levels.py. hatch_pwr takes the segment code as two pins (SEG1 SEG0)
 instead of the one SEG port of the block table, one for each segment enable.
 
@@ -116,12 +119,12 @@ with its reason.
 
 | Row (limit) | Typical | Slow | Fast | Status |
 |---|---|---|---|---|
-| pce_10u, PCE at 10 uW (at least 50 %), extracted | 61.6 % (level 22, 1.616 MHz, VIN 596.1 mV) | no figure | no figure | pending: typical met in the runs of 03c33fa and 2652dc4, cut in that of 4cbd5f9; slow and fast overrun 20 minutes |
+| pce_10u, PCE at 10 uW (at least 50 %), extracted | 61.6 % (level 22, 1.616 MHz, VIN 596.1 mV) | fails: no windowed level holds VIN at 0.55 V, as the windows shut when the clock rises (runs outside CI) | no figure | pending: typical met in the runs of 03c33fa and 2652dc4, cut in that of 4cbd5f9; slow and fast overrun 20 minutes in CI |
 | control_power (at most 400 nW), pce10's own run | 274.8 nW | | | pending: met in the runs of 03c33fa and 2652dc4, cut in that of 4cbd5f9 |
 | pce_3u (at least 35 %), pce_40u (at least 60 %) | no figure | no figure | no figure | pending: runs overrun |
 | pce_2u (stretch, at least 45 %) | no figure | | | oscillator block deck stops at node pd |
 | wake (at most 50 us) | 1.17 us | 2.14 us | no figure | met at typical and slow; fast overruns |
-| loop_typical, loop (at most 30 mV) | no figure | no figure | no figure | pending: runs overrun |
+| loop_typical, loop (at most 30 mV) | no figure | fails: the controller climbs to the top level, where the macro takes power from storage (run outside CI) | no figure | pending: runs overrun in CI |
 | pd_input_current (at most 50 nA) | | | 34.0 nA (run of 4cbd5f9) | met |
 | bias_start (at most 50 us) | 5.21 us | 10.06 us | 4.00 us | met |
 | sense_trip (within 25 mV, 16 samples each) | | | | met: -10.7 to 18.6 mV over 48 samples |
@@ -147,7 +150,7 @@ with its reason.
 | osc_low (at most 0.3 MHz at FC 0, own) | 0.067 MHz | 0.053 MHz | 0.276 MHz | met |
 | osc_high (at least 10 MHz at FC 63, own) | 48.4 MHz | 10.71 MHz | 89.6 MHz | met |
 | osc_first_edge (at most 5 us, own) | 0.011 us | 0.023 us | 0.008 us | met |
-| window_fraction (within 30 %, own) | no figure | no figure | no figure | pending: stops at node pd |
+| window_fraction (within 30 %, own) | no figure | fails: shut from FC 38 (control core, run outside CI) | no figure | pending: stops at node pd |
 | phase_violations (none, own) / phase_pd_state (own) | 0 / 1 | 0 / 1 | 0 / 1 | met |
 | control_path_power (at most 90 nW per MHz, own) | 150 | 112 | 266 | missed |
 

@@ -446,3 +446,31 @@ readers, one window stage with code-selected legs and a four-toggle prescaler (1
 - **pce10 refused for storage 4 mV low.** The first load assumed 76 % against 62.5 % measured,
   and the drift rerun overran the bench's time. The bench now reruns once with the load from
   the measured output and starts from a load for 29 points of loss.
+
+## Whole circuit at slow
+
+These runs were made outside CI at ss, 0 C with the slow passives, the pair 0.55/1.0 V and
+10 uW available (1.1 V through 30.25 kohm). Cin was 1 nF started at 0.55 V, the storage bank
+was held at 1.0 V through 500 ohm, the power stage was its extracted fourth cut and every
+other block was schematic, with the default build of rtl/hatch_ctrl.sv in d_cosim. In CI,
+pce10 and loop at slow overrun their minutes and the window bench gives no figure, so none of
+them showed this.
+
+- **No windowed level holds the pair (pce_10u).** With FORCE = 1 at levels 24, 26, 28, 29 and
+  30 (14 us runs, averaged over whole clock periods from 8 us), VIN settled at 565, 562, 561,
+  566 and 575 mV, each within 0.25 uA of its own equilibrium, at a PCE of 69, 68, 67, 61 and
+  55 %. The windowed input current peaks near level 28, below the 18.2 uA that the source
+  gives at the pair, and falls as the level rises further. The cause is the window stage at
+  slow. On the control core at WC 11 the output windows are 4.5 % (GA_N) and 12.5 % (GB_N) of
+  T at FC 32, and both are shut at FC 38, because the stage's fixed delay takes a growing share
+  of T as the clock rises and window A shrinks faster than B. Open, with window_fraction and
+  level_bands.
+- **The loop climbs to the top level.** With FORCE = 0 and PD released at 0.2 us, over 64 us,
+  CMP was 1 at every decision. VIN read 562 to 572 mV at level 22, above the 545.5 mV tap.
+  Halving went 22, 38, 46, 50, 52, with VIN at 604 mV at level 38 (windows shut), 549 mV at
+  46 and 555 to 561 mV at 50 to 56, and tracking then climbed to level 59 (FC 63, about
+  10.5 MHz), where VIN stayed near 571 mV. Over the last 24 us the macro took 9.6 uW from the
+  source and a further 5.4 uW from storage, a PCE of -53 %. Both bands draw less as the level
+  rises past their middle at slow, so no level brings VIN below the sensor's threshold. The
+  same run at typical held VIN 1.7 mV below its pair at 62.7 %. Open, with the window stage,
+  level_bands and input_switch_overdrive at slow.
