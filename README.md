@@ -52,10 +52,10 @@ Harvester Outputs" (Sections 3.3 and 4.2).
 Levels 0 to 39 are windowed on the small output segment (WC 11), levels 40 to 59 run continuous
 on the whole switch; FC = level + 4. WC 11 aims at a window of 20 % of T. The window stage
 gives about 8 % at FC 32 at typical (the window bench's netlist run alone, schematic), and at
-slow its windows shrink and then shut as the clock rises (4.5 and 12.5 % at FC 32, both shut at
-FC 38; control core, schematic, run outside CI). The level table is in rtl/hatch_ctrl.sv and
-its Python copy in hatch/levels.py. hatch_pwr takes the segment code as two pins (SEG1 SEG0)
-instead of the one SEG port of the block table, one for each segment enable.
+slow its windows shrink and then shut as the clock rises (window_fraction in signoff/pending).
+The level table is in rtl/hatch_ctrl.sv and its Python copy in hatch/levels.py. hatch_pwr takes
+the segment code as two pins (SEG1 SEG0) instead of the one SEG port of the block table, one
+for each segment enable.
 
 PD resets the controller to level 22, the 10 uW level at typical, and its release is
 synchronised on SCK. It then waits 4 SCK periods for VIN and the sensor's inputs to settle,
@@ -106,25 +106,26 @@ device probes still work.
 ## Results
 
 Unless a row says otherwise, figures come from the `signoff run signoff/hatch.toml` of .ci/run
-on a clean clone of commit 03c33fa on 2026-12-23 (SIGNOFF FAIL on pd_input_current alone, 2000 s
-wall and 206 CPU-minutes on 8 cores). The power stage is the extracted view of its fourth
-layout cut (Magic capacitance, fingers merged) wherever a bench holds it; every other block is
-schematic with estimated wire loads. The power-down failure came from the sensor's input
-switch, whose well sat on VCTL. With the well on VIN, the clean-clone run of 4cbd5f9 gave
+on a clean clone of commit 03c33fa on 2026-12-23 (SIGNOFF FAIL on pd_input_current alone,
+2000 s wall and 206 CPU-minutes on 8 cores). The power stage is the extracted view of its
+fourth layout cut (Magic capacitance, fingers merged) wherever a bench holds it; every other
+block is schematic with estimated wire loads. The power-down failure came from the sensor's
+input switch, whose well sat on VCTL. With the well on VIN, the clean-clone run of 4cbd5f9 gave
 pd_input_current 34.0 nA at fast (met) and the same figures for every other finished bench,
 1942 s wall and 199 CPU-minutes, but cut pce10 at typical at its 20 minutes, so pce_10u and
-control_power have a typical figure in two of the three runs. The run of 2652dc4 ended SIGNOFF
-OPEN (exit 0, 1871 s wall, 185 CPU-minutes). signoff/pending lists every row that is not met,
-with its reason.
+control_power have no typical figure from that run. The run of 2652dc4 ended SIGNOFF OPEN
+(exit 0, 1871 s wall, 185 CPU-minutes), and so did that of 6ecac42 (1875 s wall, 174
+CPU-minutes), which cut pce10 at typical again. signoff/pending lists every row that is not
+met, with its reason.
 
 | Row (limit) | Typical | Slow | Fast | Status |
 |---|---|---|---|---|
-| pce_10u, PCE at 10 uW (at least 50 %), extracted | 61.6 % (level 22, 1.616 MHz, VIN 596.1 mV) | fails: no windowed level holds VIN at 0.55 V, as the windows shut when the clock rises (runs outside CI) | no figure | pending: typical met in the runs of 03c33fa and 2652dc4, cut in that of 4cbd5f9; slow and fast overrun 20 minutes in CI |
-| control_power (at most 400 nW), pce10's own run | 274.8 nW | | | pending: met in the runs of 03c33fa and 2652dc4, cut in that of 4cbd5f9 |
+| pce_10u, PCE at 10 uW (at least 50 %), extracted | 61.6 % (level 22, 1.616 MHz, VIN 596.1 mV) | fails: no windowed level holds VIN at 0.55 V, as the windows shut when the clock rises (runs outside CI, doc/failures.md) | no figure | pending: typical met in the runs of 03c33fa and 2652dc4, cut in those of 4cbd5f9 and 6ecac42; slow and fast overrun 20 minutes in CI |
+| control_power (at most 400 nW), pce10's own run | 274.8 nW | | | pending: met in the runs of 03c33fa and 2652dc4, cut in those of 4cbd5f9 and 6ecac42 |
 | pce_3u (at least 35 %), pce_40u (at least 60 %) | no figure | no figure | no figure | pending: runs overrun |
 | pce_2u (stretch, at least 45 %) | no figure | | | oscillator block deck stops at node pd |
 | wake (at most 50 us) | 1.17 us | 2.14 us | no figure | met at typical and slow; fast overruns |
-| loop_typical, loop (at most 30 mV) | no figure | fails: the controller climbs to the top level, where the macro takes power from storage (run outside CI) | no figure | pending: runs overrun in CI |
+| loop_typical, loop (at most 30 mV) | no figure | fails: the controller climbs to the top level, where the macro takes power from storage (extracted power stage, run outside CI, doc/failures.md) | no figure | pending: runs overrun in CI |
 | pd_input_current (at most 50 nA) | | | 34.0 nA (run of 4cbd5f9) | met |
 | bias_start (at most 50 us) | 5.21 us | 10.06 us | 4.00 us | met |
 | sense_trip (within 25 mV, 16 samples each) | | | | met: -10.7 to 18.6 mV over 48 samples |
@@ -150,7 +151,7 @@ with its reason.
 | osc_low (at most 0.3 MHz at FC 0, own) | 0.067 MHz | 0.053 MHz | 0.276 MHz | met |
 | osc_high (at least 10 MHz at FC 63, own) | 48.4 MHz | 10.71 MHz | 89.6 MHz | met |
 | osc_first_edge (at most 5 us, own) | 0.011 us | 0.023 us | 0.008 us | met |
-| window_fraction (within 30 %, own) | no figure | fails: shut from FC 38 (control core, run outside CI) | no figure | pending: stops at node pd |
+| window_fraction (within 30 %, own) | no figure | fails: shut from FC 38 (control core, schematic, run outside CI) | no figure | pending: stops at node pd |
 | phase_violations (none, own) / phase_pd_state (own) | 0 / 1 | 0 / 1 | 0 / 1 | met |
 | control_path_power (at most 90 nW per MHz, own) | 150 | 112 | 266 | missed |
 
@@ -178,15 +179,15 @@ corners; the whole top at 1e-3 is not yet tried. Whole-circuit runs do not yet s
 
 | Bench | Clock periods of the top | CPU in the clean-clone run | Minutes allowed |
 |---|---|---|---|
-| pce10 (also control_power) | block runs, then about 34 periods | 19.5 min at typical in one run, cut in the other; slow and fast cut | 20 |
+| pce10 (also control_power) | block runs, then about 34 periods | 19.5 min at typical in two runs, cut in two; slow and fast cut | 20 |
 | pce3, pce40, pce2 | as pce10 | cut | 2, 2, 4 |
 | wake | 10 us from Voc after release | finished at typical and slow, cut at fast | 8 |
 | loop (`make loop`) | about 120 at Cin = 470 pF | cut (over 70 CPU-minutes by hand) | 2 |
 | stress | 6.5 us from Voc, fast | finished | 10 |
 
-The minutes share CI's 200 CPU-minutes: the clean-clone runs took 206 and 199, and the
-minutes of the runs that are always cut have been reduced since. .ci/run prints its wall time
-and CPU-minutes.
+The minutes share CI's 200 CPU-minutes: the clean-clone runs took 206, 199, 185 and 174, and
+the minutes of the runs that are always cut have been reduced since. .ci/run prints its wall
+time and CPU-minutes.
 
 ## Tools
 
